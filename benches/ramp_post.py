@@ -1,0 +1,64 @@
+# ============================================================================
+# ramp_post.py              Coarse errors and code error of the ramp
+# ============================================================================
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from filca import ramp, raw  # noqa: E402
+
+STAGES = 8
+CODES_NEEDED = 8
+READ_DELAY = 50e-9        # after the falling CLK edge that registers DOUT
+EDGE_WINDOW = 5e-9        # complementary outputs around each falling CLK edge
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    data = raw.read(folder / "ramp.raw")
+    time = data["time"]
+
+    # Ring phase
+    events = ramp.ring_phase(time, [data[f"d{k}"] for k in range(STAGES)])
+
+    # Sampling and register instants
+    samples = ramp.crossings(time, data["ckb"], vdd / 2, -1)
+    registers = ramp.crossings(time, data["clk"], vdd / 2, -1)
+    registers = registers[registers + READ_DELAY < time[-1]]
+
+    # Codes registered at each falling edge
+    codes = np.rint(ramp.sample_at(time, data["code"], registers + READ_DELAY)).astype(int)
+    valid = np.nonzero(codes != 0)[0]
+    if valid.size == 0:
+        raise SystemExit("ramp_post: DOUT never left zero")
+    judged = registers[valid[0]:]
+    codes = codes[valid[0]:]
+    true_codes = []
+    for edge in judged:
+        before = samples[samples < edge]
+        if before.size < 2:
+            raise SystemExit(f"ramp_post: fewer than two samples before {edge:.3e} s")
+        start, stop = ramp.phase_at(events, before[-2:])
+        true_codes.append(stop - start)
+    if codes.size < CODES_NEEDED:
+        raise SystemExit(f"ramp_post: {codes.size} codes, {CODES_NEEDED} needed")
+    error, worst, coarse = ramp.code_errors(codes, true_codes)
+
+    # Sampler outputs
+    held = ramp.complementary(time, data["separation"], registers, EDGE_WINDOW, vdd / 2)
+
+    print("codes " + " ".join(str(c) for c in codes))
+    print("ring  " + " ".join(f"{t:.1f}" for t in true_codes))
+    print("error " + " ".join(f"{e:+.2f}" for e in error))
+    print(f"coarse_errors = {coarse}")
+    print(f"code_error_lsb = {worst:.3f}")
+    print(f"held_errors = {held}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,70 @@
+// ============================================================================
+// filca_decoder.sv          Fine, Gray and parity decode, first difference
+// ============================================================================
+module filca_decoder (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic [7:0]  phase_bits,
+  input  logic [7:0]  gray,
+  output logic [10:0] dout
+);
+
+  // Fine state
+  // A single bubble in the thermometer costs at most one step, because the
+  // count of ones is used rather than the position of the edge.
+  logic       reference;
+  logic [3:0] ones;
+  logic [2:0] fine;
+
+  assign reference = phase_bits[0];
+
+  always_comb begin
+    ones = '0;
+    for (int i = 0; i < 8; i++) ones = ones + {3'b000, phase_bits[i]};
+  end
+
+  assign fine = reference ? 3'(ones - 4'd1) : 3'(4'd7 - ones);
+
+  // Gray to binary
+  logic [7:0] binary;
+
+  assign binary[7] = gray[7];
+  for (genvar i = 6; i >= 0; i--) begin : gray_chain
+    assign binary[i] = binary[i + 1] ^ gray[i];
+  end
+
+  // Parity correction
+  // The captured count lags the reference phase by the counter delay, so a
+  // parity that disagrees with the sampled reference means one edge is still
+  // in flight.
+  logic [7:0]  coarse;
+  logic [10:0] phase;
+
+  assign coarse = binary + {7'd0, binary[0] ^ reference};
+  assign phase  = {coarse, fine};
+
+  // Reset release
+  // Released through two flip-flops on the falling edge, and the output is
+  // held at zero until two phases after the release are registered.
+  logic [1:0]  release_sync;
+  logic [1:0]  registered;
+  logic [10:0] last_phase;
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) release_sync <= 2'b00;
+    else        release_sync <= {release_sync[0], 1'b1};
+  end
+
+  always_ff @(negedge clk or negedge release_sync[1]) begin
+    if (!release_sync[1]) begin
+      registered <= 2'd0;
+      last_phase <= '0;
+      dout       <= '0;
+    end else begin
+      last_phase <= phase;
+      if (registered != 2'd2) registered <= registered + 2'd1;
+      dout <= (registered == 2'd0) ? 11'd0 : 11'(phase - last_phase);
+    end
+  end
+
+endmodule
