@@ -21,9 +21,7 @@ vrst   rstraw 0 pwl(0 0 0.4u 0 0.4002u {vdd})
 xclk   clkraw clk   vbench 0 bench_driver
 xrst   rstraw rst_n vbench 0 bench_driver
 
-xdut vdd 0 vin iref clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 filca
-
-.ic v(xdut.p0)=0.05 v(xdut.n0)=0
+xdut vdd 0 vin iref clk rst_n dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 filca
 
 .save i(vdd)
 
@@ -31,7 +29,7 @@ xdut vdd 0 vin iref clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 filca
 * Average over one sample period after start-up
 * ----------------------------------------------------------------------------
 .control
-tran 0.1n 2.1u
+tran 1n 2.1u
 meas tran iavg avg i(vdd) from=1.1u to=2.1u
 let idd = -iavg * 1e6
 echo "idd_ua = $&idd"

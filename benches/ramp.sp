@@ -33,22 +33,20 @@ xrst   rstraw rst_n vbench 0 bench_driver
 * ----------------------------------------------------------------------------
 * Filca
 * ----------------------------------------------------------------------------
-xdut vdd 0 vin iref clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 filca
-
-* A few millivolts on stage 0 start the ring from the same side in every run.
-.ic v(xdut.p0)=0.05 v(xdut.n0)=0
+xdut vdd 0 vin iref clk rst_n dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 filca
 
 .save v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6) v(xdut.p7)
 .save v(xdut.n0) v(xdut.n1) v(xdut.n2) v(xdut.n3) v(xdut.n4) v(xdut.n5) v(xdut.n6) v(xdut.n7)
 .save v(vdd) v(clk) v(xdut.xsample.ckb0)
-.save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10)
+.save v(xdut.g0) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.g4) v(xdut.g5) v(xdut.g6) v(xdut.g7)
+.save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10)
 .save v(xdut.s0) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.s4) v(xdut.s5) v(xdut.s6) v(xdut.s7)
 .save v(xdut.sb0) v(xdut.sb1) v(xdut.sb2) v(xdut.sb3) v(xdut.sb4) v(xdut.sb5) v(xdut.sb6) v(xdut.sb7)
 .save v(xdut.c0) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.c4) v(xdut.c5) v(xdut.c6) v(xdut.c7)
 .save v(xdut.cb0) v(xdut.cb1) v(xdut.cb2) v(xdut.cb3) v(xdut.cb4) v(xdut.cb5) v(xdut.cb6) v(xdut.cb7)
 
 .control
-tran 0.1n {tend}
+tran 1n 10.7u
 
 * Stage differentials and codes
 let d0 = v(xdut.p0) - v(xdut.n0)
@@ -63,8 +61,11 @@ let half = v(vdd)[0] / 2
 let code = 0
 let weight = 1
 foreach bit 0 1 2 3 4 5 6 7 8 9 10
-  let code = code + weight * (v(d$bit) > half)
+  let code = code + weight * (v(dout$bit) gt half)
   let weight = 2 * weight
+end
+foreach k 0 1 2 3 4 5 6 7
+  let g$k = v(xdut.g$k)
 end
 let ckb = v(xdut.xsample.ckb0)
 let clk = v(clk)
@@ -81,6 +82,6 @@ foreach k 0 1 2 3 4 5 6 7
 end
 
 set filetype=binary
-write ramp.raw d0 d1 d2 d3 d4 d5 d6 d7 code ckb clk separation
+write ramp.raw d0 d1 d2 d3 d4 d5 d6 d7 g0 g1 g2 g3 g4 g5 g6 g7 code ckb clk separation
 .endc
 .end

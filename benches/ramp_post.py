@@ -8,8 +8,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from filca import ramp, raw  # noqa: E402
+from filca import ramp, raw, tau  # noqa: E402
+from counter_rate import APERTURE, SKEW  # noqa: E402
 
 STAGES = 8
 CODES_NEEDED = 8
@@ -49,13 +51,25 @@ def main():
         raise SystemExit(f"ramp_post: {codes.size} codes, {CODES_NEEDED} needed")
     error, worst, coarse = ramp.code_errors(codes, true_codes)
 
+    # Counter delay at every reference edge
+    # An edge outside the window is a coarse error whether or not a sample
+    # fell near it, because the ramp takes too few samples to find it.
+    release = ramp.crossings(time, data["clk"], vdd / 2, +1)[0] + 0.3e-6
+    _, halves, taus, _ = tau.counter_delays(
+        time, data["d0"], [data[f"g{k}"] for k in range(STAGES)], vdd / 2, release
+    )
+    late = tau.window_errors(taus, halves, APERTURE, SKEW)
+
     # Sampler outputs
     held = ramp.complementary(time, data["separation"], registers, EDGE_WINDOW, vdd / 2)
 
     print("codes " + " ".join(str(c) for c in codes))
     print("ring  " + " ".join(f"{t:.1f}" for t in true_codes))
     print("error " + " ".join(f"{e:+.2f}" for e in error))
-    print(f"coarse_errors = {coarse}")
+    print(f"tau_errors = {late}")
+    print(f"tau_max_ns = {np.nanmax(taus) * 1e9:.4f}")
+    print(f"tau_min_ns = {np.nanmin(taus) * 1e9:.4f}")
+    print(f"coarse_errors = {coarse + late}")
     print(f"code_error_lsb = {worst:.3f}")
     print(f"held_errors = {held}")
 

@@ -24,7 +24,10 @@ def read(path):
         if in_variables:
             parts = line.split()
             if len(parts) >= 2 and parts[0].isdigit():
-                names.append(parts[1].lower())
+                name = parts[1].lower()
+                if name.startswith("v(") and name.endswith(")"):
+                    name = name[2:-1]
+                names.append(name)
                 continue
             in_variables = False
         if line.startswith("Variables:"):

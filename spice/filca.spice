@@ -10,7 +10,8 @@
 
 * V-to-I and ring
 xvtoi   vin iref vr pbias vdd vss                    filca_vtoi
-xring   p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 vr vss filca_ring
+xclear  rst_n clear vdd vss                          filca_reset_buffer
+xring   p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 vr clear vss filca_ring
 
 * Reference phase and equal stage loads
 xshift  p0 n0 phi pbias vdd vss                      filca_level_shifter

@@ -1,0 +1,46 @@
+# ============================================================================
+# tau.py                    Counter delay at every reference edge
+# ============================================================================
+import numpy as np
+
+from filca.ramp import crossings
+
+
+def counter_delays(time, reference, gray, threshold, start, skip=1):
+    """Delay from each stage-0 crossing to the counter bit that follows it.
+
+    reference is the stage-0 differential and gray the bit waveforms, G0
+    first. For each crossing after start, the first bit crossing before the
+    next stage-0 crossing gives tau and the bit. No bit, or two bits, in that
+    half period give tau = nan, which any window rejects. The first skip
+    edges after start are left out, because a falling first edge after reset
+    is absorbed by the Johnson stage and toggles nothing.
+    Returns arrays: edge times, half periods, tau, bit (-1 where none).
+    """
+    edges = crossings(time, reference)
+    edges = edges[edges > start][skip:]
+    if edges.size < 3:
+        raise ValueError("fewer than three reference edges after the start")
+    events = sorted((t, k) for k, g in enumerate(gray) for t in crossings(time, g, threshold))
+    times = np.array([t for t, _ in events])
+    bits = np.array([k for _, k in events], dtype=int)
+    taus, toggled = [], []
+    for begin, end in zip(edges[:-1], edges[1:]):
+        inside = np.nonzero((times > begin) & (times <= end))[0]
+        if inside.size == 1:
+            taus.append(times[inside[0]] - begin)
+            toggled.append(bits[inside[0]])
+        else:
+            taus.append(np.nan)
+            toggled.append(-1)
+    return edges[:-1], np.diff(edges), np.array(taus), np.array(toggled)
+
+
+def window_errors(taus, half_periods, aperture, skew):
+    """Edges whose delay lies outside (aperture, half period - aperture - skew)."""
+    taus = np.asarray(taus, dtype=float)
+    half_periods = np.asarray(half_periods, dtype=float)
+    if taus.shape != half_periods.shape or taus.size == 0:
+        raise ValueError("delays and half periods must be equal, non-empty arrays")
+    inside = (taus > aperture) & (taus < half_periods - aperture - skew)
+    return int(np.count_nonzero(~inside))

@@ -1,0 +1,80 @@
+# ============================================================================
+# size_ring.py              Ring stage, level shifter and dummy sizes
+# ============================================================================
+import csv
+from pathlib import Path
+
+TABLES = Path(__file__).resolve().parent / "tables"
+
+NLVT = "sky130_fd_pr__nfet_01v8_lvt"
+PLVT = "sky130_fd_pr__pfet_01v8_lvt"
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
+
+# ring stage
+RING_L = 0.5                    # shorter rings leak too much at ff_hot and stall
+INVERTER_NW, INVERTER_PW = 2.0, 4.0
+LATCH_NW, LATCH_NL = 0.5, 0.5   # breaks the p = n high state
+LATCH_PW, LATCH_PL = 0.42, 1.0  # weak, so three wavefronts are not held
+
+# start-up clear
+CLEAR_W, CLEAR_L = 0.42, 0.15   # minimum; the pull-up it fights is starved
+
+# level shifter
+INPUT_W, INPUT_L = 2.0, 0.15    # must win at the lowest rail
+LOAD_W, LOAD_L = 1.0, 0.35
+STARVE_W, STARVE_L = 6.0, 1.0   # one mirror unit, below what the inputs sink
+
+
+def ring_frequency(corner, current):
+    """Ring frequency (Hz) at a rail current (A), interpolated from the ring sweep."""
+    with open(TABLES / f"ring_{corner}.csv") as handle:
+        rows = [r for r in csv.DictReader(line for line in handle if not line.startswith("#"))]
+    points = sorted((float(r["itop_ua"]) * 1e-6, float(r["f_mhz"]) * 1e6) for r in rows)
+    for (i0, f0), (i1, f1) in zip(points, points[1:]):
+        if i0 <= current <= i1:
+            return f0 + (f1 - f0) * (current - i0) / (i1 - i0)
+    raise ValueError("current beyond the ring table")
+
+
+def sizes():
+    stage = {
+        "xpa":  {"w": INVERTER_PW, "l": RING_L, "model": PLVT},
+        "xna":  {"w": INVERTER_NW, "l": RING_L, "model": NLVT},
+        "xpb":  {"w": INVERTER_PW, "l": RING_L, "model": PLVT},
+        "xnb":  {"w": INVERTER_NW, "l": RING_L, "model": NLVT},
+        "xlpa": {"w": LATCH_PW, "l": LATCH_PL, "model": PLVT},
+        "xlna": {"w": LATCH_NW, "l": LATCH_NL, "model": NLVT},
+        "xlpb": {"w": LATCH_PW, "l": LATCH_PL, "model": PLVT},
+        "xlnb": {"w": LATCH_NW, "l": LATCH_NL, "model": NLVT},
+        "xclear":    {"w": CLEAR_W, "l": CLEAR_L, "model": NFET},
+        "xclearoff": {"w": CLEAR_W, "l": CLEAR_L, "model": NFET},
+    }
+    pair = {
+        "xina": {"w": INPUT_W, "l": INPUT_L, "model": NLVT},
+        "xinb": {"w": INPUT_W, "l": INPUT_L, "model": NLVT},
+    }
+    shifter = dict(pair)
+    shifter.update({
+        "xstarvea": {"w": STARVE_W, "l": STARVE_L, "model": PLVT},
+        "xstarveb": {"w": STARVE_W, "l": STARVE_L, "model": PLVT},
+        "xloada":  {"w": LOAD_W, "l": LOAD_L, "model": PLVT},
+        "xloadb":  {"w": LOAD_W, "l": LOAD_L, "model": PLVT},
+        "xoutp":   {"w": 0.84, "l": 0.15, "model": PFET},
+        "xoutn":   {"w": 0.42, "l": 0.15, "model": NFET},
+    })
+    return {
+        "filca_ring_stage": stage,
+        "filca_level_shifter": shifter,
+        "filca_shifter_dummy": dict(pair),
+        "filca_reset_buffer": {
+            "xp": {"w": 0.84, "l": 0.15, "model": PFET},
+            "xn": {"w": 0.42, "l": 0.15, "model": NFET},
+        },
+    }
+
+
+if __name__ == "__main__":
+    for cell, devices in sizes().items():
+        for name, device in devices.items():
+            print(f"{cell:20s} {name:8s} {device['model']:30s} w={device['w']:<5} l={device['l']}")
