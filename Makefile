@@ -9,9 +9,15 @@ COSIM     := $(BUILD)/cosim
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL       := rtl/filca_decoder.sv rtl/filca_decoder_cosim.sv
 
-.PHONY: all cosim demo test pytest signoff pending tables clean
+.PHONY: all setup cosim demo test pytest signoff pending tables clean
 
 all: cosim
+
+# ----------------------------------------------------------------------------
+# Python packages
+# ----------------------------------------------------------------------------
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy matplotlib
 
 # ----------------------------------------------------------------------------
 # Decoder for d_cosim
@@ -31,13 +37,13 @@ $(COSIM)/filca_decoder_cosim.so: $(RTL)
 # ----------------------------------------------------------------------------
 # Main job
 # ----------------------------------------------------------------------------
-demo: cosim
+demo: setup cosim
 	signoff sim signoff/filca.toml ramp --corner tt
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
-test: cosim pytest signoff pending
+test: setup cosim pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests

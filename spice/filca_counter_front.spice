@@ -1,0 +1,101 @@
+* ============================================================================
+* filca_counter_front.spice Steering network, G0, G1 and Johnson end stage
+* ============================================================================
+.subckt filca_counter_front phi rst_n g0 g1 g2 g3 g4 g5 g6 g7 gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7 clk2 clk3 clk4 clk5 vdd vss
+
+* phase buffers
+xphib_n      phib      phi  vss       vss sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; geometric step to the pulse driver
+xphib_p      phib      phi  vdd       vdd sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; ratio 2
+xpulse_n     pulse     phib vss       vss sky130_fd_pr__nfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; sinks the longest branch, as swept
+xpulse_p     pulse     phib vdd       vdd sky130_fd_pr__pfet_01v8     w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3  ps=7.3  ; ratio 2, recharges the tails
+xclk0_n      clk0      phi  vss       vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, one cell to drive
+xclk0_p      clk0      phi  vdd       vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; ratio 2
+
+* steering pairs
+xsteer0_hit  branch1_1 g0   pulse     vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; lvt, six in series within 0.25 ns at ss_cold
+xsteer0_pass tail1     gb0  pulse     vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; lvt, matches its pair
+xsteer1_hit  branch2_1 g1   tail1     vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; lvt, six in series within 0.25 ns at ss_cold
+xsteer1_pass tail2     gb1  tail1     vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; lvt, matches its pair
+xsteer2_hit  branch3_1 g2   tail2     vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; lvt, six in series within 0.25 ns at ss_cold
+xsteer2_pass tail3     gb2  tail2     vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; lvt, matches its pair
+xsteer3_hit  branch4_1 g3   tail3     vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; lvt, six in series within 0.25 ns at ss_cold
+xsteer3_pass tail4     gb3  tail3     vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; lvt, matches its pair
+xsteer4_hit  branch5_1 g4   tail4     vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; lvt, six in series within 0.25 ns at ss_cold
+xsteer4_pass tail5     gb4  tail4     vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; lvt, matches its pair
+xsteer5_hit  clk6      g5   tail5     vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; lvt, six in series within 0.25 ns at ss_cold
+xsteer5_pass clk7      gb5  tail5     vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; lvt, matches its pair
+
+* branch equalisers
+xequal1_1    branch1_2 vdd  branch1_1 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pads a short branch to six in series
+xequal1_2    branch1_3 vdd  branch1_2 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pads a short branch to six in series
+xequal1_3    branch1_4 vdd  branch1_3 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pads a short branch to six in series
+xequal1_4    branch1_5 vdd  branch1_4 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pads a short branch to six in series
+xequal1_5    clk1      vdd  branch1_5 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pads a short branch to six in series
+xequal2_1    branch2_2 vdd  branch2_1 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pads a short branch to six in series
+xequal2_2    branch2_3 vdd  branch2_2 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pads a short branch to six in series
+xequal2_3    branch2_4 vdd  branch2_3 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pads a short branch to six in series
+xequal2_4    clk2      vdd  branch2_4 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pads a short branch to six in series
+xequal3_1    branch3_2 vdd  branch3_1 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pads a short branch to six in series
+xequal3_2    branch3_3 vdd  branch3_2 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pads a short branch to six in series
+xequal3_3    clk3      vdd  branch3_3 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pads a short branch to six in series
+xequal4_1    branch4_2 vdd  branch4_1 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pads a short branch to six in series
+xequal4_2    clk4      vdd  branch4_2 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pads a short branch to six in series
+xequal5_1    clk5      vdd  branch5_1 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pads a short branch to six in series
+
+* branch resets
+xreset1      clk1      g0   vdd       vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, restores clk1 while G0 is low
+xreset2      clk2      gb0  vdd       vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, restores while G0 is high
+xreset3      clk3      gb0  vdd       vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, restores while G0 is high
+xreset4      clk4      gb0  vdd       vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, restores while G0 is high
+xreset5      clk5      gb0  vdd       vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, restores while G0 is high
+xreset6      clk6      gb0  vdd       vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, restores while G0 is high
+xreset7      clk7      gb0  vdd       vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, restores while G0 is high
+
+* flip-flops
+xg0 clk0 rst_n    g0 gb0 vdd vss filca_tff
+xg1 clk1 rst_n    g1 gb1 vdd vss filca_tff
+
+* Johnson end stage
+xg6 clk6 gb7 rst_n g6 gb6 vdd vss filca_dff
+xg7 clk7 g6  rst_n g7 gb7 vdd vss filca_dff
+
+* wire loads
+cw_phib      phib      vss 1f   ; wire estimate
+cw_pulse     pulse     vss 2f   ; wire estimate
+cw_clk0      clk0      vss 1f   ; wire estimate
+cw_tail1     tail1     vss 1f   ; wire estimate
+cw_tail2     tail2     vss 1f   ; wire estimate
+cw_tail3     tail3     vss 1f   ; wire estimate
+cw_tail4     tail4     vss 1f   ; wire estimate
+cw_tail5     tail5     vss 1f   ; wire estimate
+cw_branch1_1 branch1_1 vss 0.5f ; wire estimate
+cw_branch1_2 branch1_2 vss 0.5f ; wire estimate
+cw_branch1_3 branch1_3 vss 0.5f ; wire estimate
+cw_branch1_4 branch1_4 vss 0.5f ; wire estimate
+cw_branch1_5 branch1_5 vss 0.5f ; wire estimate
+cw_branch2_1 branch2_1 vss 0.5f ; wire estimate
+cw_branch2_2 branch2_2 vss 0.5f ; wire estimate
+cw_branch2_3 branch2_3 vss 0.5f ; wire estimate
+cw_branch2_4 branch2_4 vss 0.5f ; wire estimate
+cw_branch3_1 branch3_1 vss 0.5f ; wire estimate
+cw_branch3_2 branch3_2 vss 0.5f ; wire estimate
+cw_branch3_3 branch3_3 vss 0.5f ; wire estimate
+cw_branch4_1 branch4_1 vss 0.5f ; wire estimate
+cw_branch4_2 branch4_2 vss 0.5f ; wire estimate
+cw_branch5_1 branch5_1 vss 0.5f ; wire estimate
+cw_clk1      clk1      vss 1f   ; wire estimate
+cw_clk2      clk2      vss 1f   ; wire estimate
+cw_clk3      clk3      vss 1f   ; wire estimate
+cw_clk4      clk4      vss 1f   ; wire estimate
+cw_clk5      clk5      vss 1f   ; wire estimate
+cw_clk6      clk6      vss 1f   ; wire estimate
+cw_clk7      clk7      vss 1f   ; wire estimate
+cw_g0        g0        vss 2f   ; wire estimate
+cw_gb0       gb0       vss 2f   ; wire estimate
+cw_g1        g1        vss 2f   ; wire estimate
+cw_gb1       gb1       vss 2f   ; wire estimate
+cw_g6        g6        vss 2f   ; wire estimate
+cw_gb6       gb6       vss 2f   ; wire estimate
+cw_g7        g7        vss 2f   ; wire estimate
+cw_gb7       gb7       vss 2f   ; wire estimate
+.ends filca_counter_front
