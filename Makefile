@@ -39,6 +39,8 @@ $(COSIM)/filca_decoder_cosim.so: $(RTL)
 # ----------------------------------------------------------------------------
 demo: setup cosim
 	signoff sim signoff/filca.toml ramp --corner tt
+	@echo "=== codes, ring phase advance and error per sample (LSB)"
+	@cat $(BUILD)/signoff/filca.sim.ramp/spec/ramp/tt/post.log
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

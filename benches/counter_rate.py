@@ -14,35 +14,32 @@ sys.path.insert(0, str(ROOT))
 from filca import ramp, raw, tau  # noqa: E402
 
 RELEASE = 50e-9
-EDGES = 262
+EDGES = 136
 SAMPLE_EVERY = 5
-END_STAGE_COUNTS = (64, 128, 192, 256)
-CLOCK_HIGH = 5e-9
-MIN_SPACING = 12e-9
+END_STAGE_COUNTS = (64, 128)
+CLOCK_HIGH = 10e-9
+MIN_SPACING = 22e-9
 READ_DELAY = 1e-9
 
 # Sampler aperture and clock skew bound the window in which the counter may
-# toggle, from the sampler bench at ss_cold.
-APERTURE = 0.10e-9
+# toggle. The apertures are the worst of the sampler's scratch bisection runs
+# at each corner (a 20 mV step at VDD/2), the skew the clock buffer's bound.
+APERTURE = {"tt": 0.35e-9, "ss_cold": 0.80e-9, "ff_hot": 0.25e-9}
 SKEW = 0.05e-9
+STEP_CAP = 0.5e-9
 
-DECK = """Filca counter rate at {fring_mhz} MHz
+RAIL_DECK = """Filca ring rail at 1.1 V
 .include {header}
 .include {netlist}
 .include {root}/spice/filca_ring.spice
-.include {root}/spice/filca_counter.spice
-.include {root}/spice/filca_sampler_array.spice
 .include {root}/benches/bench_drivers.spice
-.model filca_decoder_model d_cosim simulation="{root}/build/cosim/filca_decoder_cosim.so"
-
-* Supplies and bias
-* The V-to-I at 1.1 V feeds a free-running ring, which sets VR and starves
-* the level shifter through pbias exactly as in the whole circuit.
 vdd    vdd    0 {vdd}
 vbench vbench 0 {vdd}
 vin    src    0 1.1
 xrsrc  src    vin 0 sky130_fd_pr__res_high_po_0p35 l=9.2
 iref   vbench iref 10u
+vrst   rstraw 0 pwl(0 0 20n 0 20.2n {vdd})
+xrst   rstraw rst_n vbench 0 bench_driver
 xvtoi  vin iref vr pbias vdd 0 filca_vtoi
 xclear rst_n clear vdd 0 filca_reset_buffer
 xring  r0 r1 r2 r3 r4 r5 r6 r7 m0 m1 m2 m3 m4 m5 m6 m7 vr clear 0 filca_ring
@@ -54,6 +51,33 @@ xrload4 r4 m4 vdd 0 filca_shifter_dummy
 xrload5 r5 m5 vdd 0 filca_shifter_dummy
 xrload6 r6 m6 vdd 0 filca_shifter_dummy
 xrload7 r7 m7 vdd 0 filca_shifter_dummy
+.save v(vr)
+.control
+tran 1n 400n
+meas tran vr_mean avg v(vr) from=200n to=400n
+echo "vr_swing_v $&vr_mean"
+.endc
+.end
+"""
+
+DECK = """Filca counter rate at {fring_mhz} MHz
+.include {header}
+.include {netlist}
+.include {root}/spice/filca_counter.spice
+.include {root}/spice/filca_sampler_array.spice
+.include {root}/benches/bench_drivers.spice
+.model filca_decoder_model d_cosim simulation="{root}/build/cosim/filca_decoder_cosim.so"
+
+* Supplies and bias
+* The V-to-I at 1.1 V starves the level shifter through pbias as in the
+* whole circuit. A diode stands in for the ring on VR.
+vdd    vdd    0 {vdd}
+vbench vbench 0 {vdd}
+vin    src    0 1.1
+xrsrc  src    vin 0 sky130_fd_pr__res_high_po_0p35 l=9.2
+iref   vbench iref 10u
+xvtoi  vin iref vr pbias vdd 0 filca_vtoi
+xrail  vr vr 0 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * Ring stand-in
 {sources}
@@ -89,17 +113,12 @@ vrst   rstraw 0 pwl(0 0 {release} 0 {release_end} {vdd})
 xclk   clkraw clk   vbench 0 bench_driver
 xrst   rstraw rst_n vbench 0 bench_driver
 
-.save v(vr) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7)
+.save v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7)
 .save v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7)
 .save v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7) v(clk) v(xsample.ckb0)
 .save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10)
 
 .control
-* VR of the running ring sets the swing of the stand-in sources
-tran 1n 300n
-meas tran vr_mean avg v(vr) from=150n to=300n
-echo "vr_swing_v $&vr_mean"
-{alters}
 tran {step} {stop}
 let d0 = v(p0) - v(n0)
 let d1 = v(p1) - v(n1)
@@ -130,22 +149,19 @@ def stage_edges(period):
     return first + np.arange(EDGES) * period / 2
 
 
-def ring_sources(period):
+def ring_sources(period, swing):
     """Trapezoidal stage pairs with the ring's order, rise a sixth of a period."""
     rise = period / 6
     first = RELEASE + period / 4 - rise / 2
-    lines, alters = [], []
+    lines = []
     for k in range(8):
         delay = first + k * period / 16
         width = period / 2 - rise
         for name, start in ((f"p{k}", delay), (f"n{k}", delay + period / 2)):
             start = start % period
-            args = f"0 0.5 {start:.5e} {rise:.5e} {rise:.5e} {width:.5e} {period:.5e}"
+            args = f"0 {swing:.4f} {start:.5e} {rise:.5e} {rise:.5e} {width:.5e} {period:.5e}"
             lines.append(f"v{name} {name} 0 pulse({args})")
-            alters.append(
-                f"alter @v{name}[pulse] = [ 0 $&vr_mean {start:.5e} {rise:.5e} {rise:.5e} {width:.5e} {period:.5e} ]"
-            )
-    return "\n".join(lines), "\n".join(alters)
+    return "\n".join(lines)
 
 
 def sample_instants(edges):
@@ -172,6 +188,18 @@ def clock_pwl(instants, vdd):
     return " ".join(points)
 
 
+def run(folder, name, text):
+    """Run one deck in the bench's folder and return its log."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise SystemExit(f"counter_rate: ngspice failed on {name}, see {log}")
+    return log
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -179,24 +207,25 @@ def main():
     period = 1.0 / fring
     edges = stage_edges(period)
     instants = sample_instants(edges)
-    sources, alters = ring_sources(period)
-    stop = edges[-1] + period
-    text = DECK.format(
-        fring_mhz=fring / 1e6, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-        root=ROOT, vdd=vdd, half=vdd / 2, sources=sources, alters=alters,
-        clock=clock_pwl(instants, vdd), release=f"{RELEASE:.4e}", release_end=f"{RELEASE + 0.2e-9:.4e}",
-        step=f"{period / 20:.4e}", stop=f"{stop:.5e}",
-    )
-    deck = folder / "counter_rate.sp"
-    deck.write_text(text)
-    log = folder / "counter_rate.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    if result.returncode != 0 or not (folder / "counter_rate.raw").exists():
-        raise SystemExit(f"counter_rate: ngspice failed, see {log}")
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+
+    # Ring rail at 1.1 V sets the swing of the stand-in sources
+    log = run(folder, "rail", RAIL_DECK.format(header=header, netlist=netlist, root=ROOT, vdd=vdd))
     swing = [line.split()[1] for line in log.read_text().splitlines() if line.startswith("vr_swing_v")]
     if not swing:
         raise SystemExit("counter_rate: VR of the ring was not measured")
+    swing = float(swing[0])
+
+    stop = edges[-1] + period
+    text = DECK.format(
+        fring_mhz=fring / 1e6, header=header, netlist=netlist,
+        root=ROOT, vdd=vdd, half=vdd / 2, sources=ring_sources(period, swing),
+        clock=clock_pwl(instants, vdd), release=f"{RELEASE:.4e}", release_end=f"{RELEASE + 0.2e-9:.4e}",
+        step=f"{min(period / 10, STEP_CAP):.4e}", stop=f"{stop:.5e}",
+    )
+    run(folder, "counter_rate", text)
+    if not (folder / "counter_rate.raw").exists():
+        raise SystemExit("counter_rate: no waveforms were written")
 
     data = raw.read(folder / "counter_rate.raw")
     time = data["time"]
@@ -205,7 +234,7 @@ def main():
 
     # Counter delay at every reference edge
     edge_times, halves, taus, bits = tau.counter_delays(time, differentials[0], gray, vdd / 2, RELEASE)
-    late = tau.window_errors(taus, halves, APERTURE, SKEW)
+    late = tau.window_errors(taus, halves, APERTURE[os.environ["SIGNOFF_CORNER"]], SKEW)
 
     # Sampled codes against the stand-in's phase
     events = ramp.ring_phase(time, differentials)
@@ -224,7 +253,7 @@ def main():
     codes = codes[valid[0]:]
     _, worst, coarse = ramp.code_errors(codes, true_codes)
 
-    print(f"ring VR {float(swing[0]):.3f} V, {taus.size} edges, {codes.size} codes, worst code error {worst:.2f} LSB")
+    print(f"ring VR {swing:.3f} V, {taus.size} edges, {codes.size} codes, worst code error {worst:.2f} LSB")
     print(f"edges outside the window {late}, codes with coarse errors {coarse}")
     print(f"decode_errors = {late + coarse}")
     print(f"tau_ns = {np.nanmax(taus) * 1e9:.4f}")

@@ -58,7 +58,7 @@ def main():
     _, halves, taus, _ = tau.counter_delays(
         time, data["d0"], [data[f"g{k}"] for k in range(STAGES)], vdd / 2, release
     )
-    late = tau.window_errors(taus, halves, APERTURE, SKEW)
+    late = tau.window_errors(taus, halves, APERTURE[os.environ["SIGNOFF_CORNER"]], SKEW)
 
     # Sampler outputs
     held = ramp.complementary(time, data["separation"], registers, EDGE_WINDOW, vdd / 2)

@@ -3,7 +3,7 @@
 * ============================================================================
 .include spice/filca_sampler_array.spice
 
-.param low=0.2 mid={vdd/2} half=0.01 source=20k
+.param low=0.2 mid={vdd/2} half=0.01
 
 * supplies
 vdd    vdd    0 {vdd}
@@ -16,71 +16,73 @@ xdn    clk clkin 0      0      sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 
 * inputs
 * Every difference is 20 mV and changes sign 250 ns before each rising CLK
-* edge after the first. Inputs 0 to 3 sit at 0.2 V, 4 to 7 at vdd/2.
+* edge after the first. Inputs 0 to 3 sit at 0.2 V, 4 to 7 at vdd/2. Each
+* input comes through about 20 kOhm of kit poly, standing in for a starved
+* ring node.
 vp0   feed_p0   0 pwl(0 {low+half} 1.25u {low+half} 1.251u {low-half} 2.25u {low-half} 2.251u {low+half} 3.25u {low+half} 3.251u {low-half})
 vn0   feed_n0   0 pwl(0 {low-half} 1.25u {low-half} 1.251u {low+half} 2.25u {low+half} 2.251u {low-half} 3.25u {low-half} 3.251u {low+half})
-rp0   feed_p0   p0   {source}
-rn0   feed_n0   n0   {source}
+xrp0   feed_p0   p0 0 sky130_fd_pr__res_high_po_0p35 l=18.4
+xrn0   feed_n0   n0 0 sky130_fd_pr__res_high_po_0p35 l=18.4
 vp1   feed_p1   0 pwl(0 {low-half} 1.25u {low-half} 1.251u {low+half} 2.25u {low+half} 2.251u {low-half} 3.25u {low-half} 3.251u {low+half})
 vn1   feed_n1   0 pwl(0 {low+half} 1.25u {low+half} 1.251u {low-half} 2.25u {low-half} 2.251u {low+half} 3.25u {low+half} 3.251u {low-half})
-rp1   feed_p1   p1   {source}
-rn1   feed_n1   n1   {source}
+xrp1   feed_p1   p1 0 sky130_fd_pr__res_high_po_0p35 l=18.4
+xrn1   feed_n1   n1 0 sky130_fd_pr__res_high_po_0p35 l=18.4
 vp2   feed_p2   0 pwl(0 {low+half} 1.25u {low+half} 1.251u {low-half} 2.25u {low-half} 2.251u {low+half} 3.25u {low+half} 3.251u {low-half})
 vn2   feed_n2   0 pwl(0 {low-half} 1.25u {low-half} 1.251u {low+half} 2.25u {low+half} 2.251u {low-half} 3.25u {low-half} 3.251u {low+half})
-rp2   feed_p2   p2   {source}
-rn2   feed_n2   n2   {source}
+xrp2   feed_p2   p2 0 sky130_fd_pr__res_high_po_0p35 l=18.4
+xrn2   feed_n2   n2 0 sky130_fd_pr__res_high_po_0p35 l=18.4
 vp3   feed_p3   0 pwl(0 {low-half} 1.25u {low-half} 1.251u {low+half} 2.25u {low+half} 2.251u {low-half} 3.25u {low-half} 3.251u {low+half})
 vn3   feed_n3   0 pwl(0 {low+half} 1.25u {low+half} 1.251u {low-half} 2.25u {low-half} 2.251u {low+half} 3.25u {low+half} 3.251u {low-half})
-rp3   feed_p3   p3   {source}
-rn3   feed_n3   n3   {source}
+xrp3   feed_p3   p3 0 sky130_fd_pr__res_high_po_0p35 l=18.4
+xrn3   feed_n3   n3 0 sky130_fd_pr__res_high_po_0p35 l=18.4
 vp4   feed_p4   0 pwl(0 {mid+half} 1.25u {mid+half} 1.251u {mid-half} 2.25u {mid-half} 2.251u {mid+half} 3.25u {mid+half} 3.251u {mid-half})
 vn4   feed_n4   0 pwl(0 {mid-half} 1.25u {mid-half} 1.251u {mid+half} 2.25u {mid+half} 2.251u {mid-half} 3.25u {mid-half} 3.251u {mid+half})
-rp4   feed_p4   p4   {source}
-rn4   feed_n4   n4   {source}
+xrp4   feed_p4   p4 0 sky130_fd_pr__res_high_po_0p35 l=18.4
+xrn4   feed_n4   n4 0 sky130_fd_pr__res_high_po_0p35 l=18.4
 vp5   feed_p5   0 pwl(0 {mid-half} 1.25u {mid-half} 1.251u {mid+half} 2.25u {mid+half} 2.251u {mid-half} 3.25u {mid-half} 3.251u {mid+half})
 vn5   feed_n5   0 pwl(0 {mid+half} 1.25u {mid+half} 1.251u {mid-half} 2.25u {mid-half} 2.251u {mid+half} 3.25u {mid+half} 3.251u {mid-half})
-rp5   feed_p5   p5   {source}
-rn5   feed_n5   n5   {source}
+xrp5   feed_p5   p5 0 sky130_fd_pr__res_high_po_0p35 l=18.4
+xrn5   feed_n5   n5 0 sky130_fd_pr__res_high_po_0p35 l=18.4
 vp6   feed_p6   0 pwl(0 {mid+half} 1.25u {mid+half} 1.251u {mid-half} 2.25u {mid-half} 2.251u {mid+half} 3.25u {mid+half} 3.251u {mid-half})
 vn6   feed_n6   0 pwl(0 {mid-half} 1.25u {mid-half} 1.251u {mid+half} 2.25u {mid+half} 2.251u {mid-half} 3.25u {mid-half} 3.251u {mid+half})
-rp6   feed_p6   p6   {source}
-rn6   feed_n6   n6   {source}
+xrp6   feed_p6   p6 0 sky130_fd_pr__res_high_po_0p35 l=18.4
+xrn6   feed_n6   n6 0 sky130_fd_pr__res_high_po_0p35 l=18.4
 vp7   feed_p7   0 pwl(0 {mid-half} 1.25u {mid-half} 1.251u {mid+half} 2.25u {mid+half} 2.251u {mid-half} 3.25u {mid-half} 3.251u {mid+half})
 vn7   feed_n7   0 pwl(0 {mid+half} 1.25u {mid+half} 1.251u {mid-half} 2.25u {mid-half} 2.251u {mid+half} 3.25u {mid+half} 3.251u {mid-half})
-rp7   feed_p7   p7   {source}
-rn7   feed_n7   n7   {source}
+xrp7   feed_p7   p7 0 sky130_fd_pr__res_high_po_0p35 l=18.4
+xrn7   feed_n7   n7 0 sky130_fd_pr__res_high_po_0p35 l=18.4
 vg0   feed_g0   0 pwl(0 {low+half} 1.25u {low+half} 1.251u {low-half} 2.25u {low-half} 2.251u {low+half} 3.25u {low+half} 3.251u {low-half})
 vgb0  feed_gb0  0 pwl(0 {low-half} 1.25u {low-half} 1.251u {low+half} 2.25u {low+half} 2.251u {low-half} 3.25u {low-half} 3.251u {low+half})
-rg0   feed_g0   g0   {source}
-rgb0  feed_gb0  gb0  {source}
+xrg0   feed_g0   g0 0 sky130_fd_pr__res_high_po_0p35 l=18.4
+xrgb0  feed_gb0  gb0 0 sky130_fd_pr__res_high_po_0p35 l=18.4
 vg1   feed_g1   0 pwl(0 {low-half} 1.25u {low-half} 1.251u {low+half} 2.25u {low+half} 2.251u {low-half} 3.25u {low-half} 3.251u {low+half})
 vgb1  feed_gb1  0 pwl(0 {low+half} 1.25u {low+half} 1.251u {low-half} 2.25u {low-half} 2.251u {low+half} 3.25u {low+half} 3.251u {low-half})
-rg1   feed_g1   g1   {source}
-rgb1  feed_gb1  gb1  {source}
+xrg1   feed_g1   g1 0 sky130_fd_pr__res_high_po_0p35 l=18.4
+xrgb1  feed_gb1  gb1 0 sky130_fd_pr__res_high_po_0p35 l=18.4
 vg2   feed_g2   0 pwl(0 {low+half} 1.25u {low+half} 1.251u {low-half} 2.25u {low-half} 2.251u {low+half} 3.25u {low+half} 3.251u {low-half})
 vgb2  feed_gb2  0 pwl(0 {low-half} 1.25u {low-half} 1.251u {low+half} 2.25u {low+half} 2.251u {low-half} 3.25u {low-half} 3.251u {low+half})
-rg2   feed_g2   g2   {source}
-rgb2  feed_gb2  gb2  {source}
+xrg2   feed_g2   g2 0 sky130_fd_pr__res_high_po_0p35 l=18.4
+xrgb2  feed_gb2  gb2 0 sky130_fd_pr__res_high_po_0p35 l=18.4
 vg3   feed_g3   0 pwl(0 {low-half} 1.25u {low-half} 1.251u {low+half} 2.25u {low+half} 2.251u {low-half} 3.25u {low-half} 3.251u {low+half})
 vgb3  feed_gb3  0 pwl(0 {low+half} 1.25u {low+half} 1.251u {low-half} 2.25u {low-half} 2.251u {low+half} 3.25u {low+half} 3.251u {low-half})
-rg3   feed_g3   g3   {source}
-rgb3  feed_gb3  gb3  {source}
+xrg3   feed_g3   g3 0 sky130_fd_pr__res_high_po_0p35 l=18.4
+xrgb3  feed_gb3  gb3 0 sky130_fd_pr__res_high_po_0p35 l=18.4
 vg4   feed_g4   0 pwl(0 {mid+half} 1.25u {mid+half} 1.251u {mid-half} 2.25u {mid-half} 2.251u {mid+half} 3.25u {mid+half} 3.251u {mid-half})
 vgb4  feed_gb4  0 pwl(0 {mid-half} 1.25u {mid-half} 1.251u {mid+half} 2.25u {mid+half} 2.251u {mid-half} 3.25u {mid-half} 3.251u {mid+half})
-rg4   feed_g4   g4   {source}
-rgb4  feed_gb4  gb4  {source}
+xrg4   feed_g4   g4 0 sky130_fd_pr__res_high_po_0p35 l=18.4
+xrgb4  feed_gb4  gb4 0 sky130_fd_pr__res_high_po_0p35 l=18.4
 vg5   feed_g5   0 pwl(0 {mid-half} 1.25u {mid-half} 1.251u {mid+half} 2.25u {mid+half} 2.251u {mid-half} 3.25u {mid-half} 3.251u {mid+half})
 vgb5  feed_gb5  0 pwl(0 {mid+half} 1.25u {mid+half} 1.251u {mid-half} 2.25u {mid-half} 2.251u {mid+half} 3.25u {mid+half} 3.251u {mid-half})
-rg5   feed_g5   g5   {source}
-rgb5  feed_gb5  gb5  {source}
+xrg5   feed_g5   g5 0 sky130_fd_pr__res_high_po_0p35 l=18.4
+xrgb5  feed_gb5  gb5 0 sky130_fd_pr__res_high_po_0p35 l=18.4
 vg6   feed_g6   0 pwl(0 {mid+half} 1.25u {mid+half} 1.251u {mid-half} 2.25u {mid-half} 2.251u {mid+half} 3.25u {mid+half} 3.251u {mid-half})
 vgb6  feed_gb6  0 pwl(0 {mid-half} 1.25u {mid-half} 1.251u {mid+half} 2.25u {mid+half} 2.251u {mid-half} 3.25u {mid-half} 3.251u {mid+half})
-rg6   feed_g6   g6   {source}
-rgb6  feed_gb6  gb6  {source}
+xrg6   feed_g6   g6 0 sky130_fd_pr__res_high_po_0p35 l=18.4
+xrgb6  feed_gb6  gb6 0 sky130_fd_pr__res_high_po_0p35 l=18.4
 vg7   feed_g7   0 pwl(0 {mid-half} 1.25u {mid-half} 1.251u {mid+half} 2.25u {mid+half} 2.251u {mid-half} 3.25u {mid-half} 3.251u {mid+half})
 vgb7  feed_gb7  0 pwl(0 {mid+half} 1.25u {mid+half} 1.251u {mid-half} 2.25u {mid-half} 2.251u {mid+half} 3.25u {mid+half} 3.251u {mid-half})
-rg7   feed_g7   g7   {source}
-rgb7  feed_gb7  gb7  {source}
+xrg7   feed_g7   g7 0 sky130_fd_pr__res_high_po_0p35 l=18.4
+xrgb7  feed_gb7  gb7 0 sky130_fd_pr__res_high_po_0p35 l=18.4
 
 * samplers
 xarray clk p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7

@@ -17,7 +17,9 @@ from filca.ramp import crossings  # noqa: E402
 
 INPUTS = (0.5, 1.1)
 WAVEFRONTS = (1, 3, 5, 1, 3, 5, 3, 5)
-PERIODS_AFTER_RELEASE = 24
+PERIODS_AFTER_RELEASE = 18
+PERIODS_FREE = 2
+RESET_WIDTH = 1e-6
 RAMP_TIME = 1e-6
 
 FLIP_FLOPS = {
@@ -31,7 +33,6 @@ DECK = """Filca start-up case {name}
 .include {netlist}
 .include {root}/spice/filca_ring.spice
 .include {root}/spice/filca_counter.spice
-.include {root}/spice/filca_sampler_array.spice
 .include {root}/benches/bench_drivers.spice
 
 vdd    vdd    0 {supply}
@@ -39,9 +40,8 @@ vbench vbench 0 {supply}
 vin    src    0 {vin}
 xrsrc  src    vin 0 sky130_fd_pr__res_high_po_0p35 l=9.2
 iref   vbench iref 10u
-vrst   rstraw 0 pwl(0 0 {release} 0 {release_end} {vdd})
+vrst   rstraw 0 pwl({reset})
 xrst   rstraw rst_n vbench 0 bench_driver
-vclk   clk 0 0
 
 xvtoi   vin iref vr pbias vdd 0 filca_vtoi
 xclear  rst_n clear vdd 0 filca_reset_buffer
@@ -55,10 +55,6 @@ xdummy5 p5 n5 vdd 0 filca_shifter_dummy
 xdummy6 p6 n6 vdd 0 filca_shifter_dummy
 xdummy7 p7 n7 vdd 0 filca_shifter_dummy
 xcount  phi rst_n g0 g1 g2 g3 g4 g5 g6 g7 gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7 vdd 0 filca_counter
-xsample clk p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7
-+ g0 g1 g2 g3 g4 g5 g6 g7 gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7
-+ s0 s1 s2 s3 s4 s5 s6 s7 c0 c1 c2 c3 c4 c5 c6 c7
-+ sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7 vdd 0 filca_sampler_array
 
 {initial}
 
@@ -67,7 +63,7 @@ xsample clk p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7
 .save v(phi) v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7)
 
 .control
-tran 0.05n {stop}
+tran 0.5n {stop}
 let d0 = v(p0) - v(n0)
 let d1 = v(p1) - v(n1)
 let d2 = v(p2) - v(n2)
@@ -125,32 +121,45 @@ def simulate(folder, name, text):
     return raw.read(folder / f"{name}.raw")
 
 
-def deck(name, vin, stop, release, initial, supply):
+def reset_pulse(assert_at, release, vdd):
+    """RST_N points: high from the start, low from assert_at to release.
+
+    With assert_at at zero, RST_N is low from the start.
+    """
+    edge = 0.2e-9
+    if assert_at <= 0:
+        points = [(0, 0), (release, 0), (release + edge, vdd)]
+    else:
+        points = [(0, vdd), (assert_at, vdd), (assert_at + edge, 0), (release, 0), (release + edge, vdd)]
+    return " ".join(f"{t:.4e} {v}" for t, v in points)
+
+
+def deck(name, vin, stop, reset, initial, supply):
     vdd = float(os.environ["SIGNOFF_VDD"])
     return DECK.format(
         name=name, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-        root=ROOT, supply=supply, vin=vin, vdd=vdd, release=f"{release:.4e}",
-        release_end=f"{release + 0.2e-9:.4e}", stop=f"{stop:.4e}", initial="\n".join(initial),
+        root=ROOT, supply=supply, vin=vin, vdd=vdd, reset=reset, stop=f"{stop:.4e}",
+        initial="\n".join(initial),
     )
 
 
 def ring_frequency(folder, vin, vdd):
     """Ring frequency at an input, from a short run of a one-wavefront state."""
     name = f"probe_{vin:.2f}".replace(".", "p")
-    data = simulate(folder, name, deck(name, vin, 1.5e-6, 10e-9, ring_initial([1, 1, 1, 1, 0, 0, 0, 0], 0.6), vdd))
+    data = simulate(folder, name, deck(name, vin, 1.2e-6, reset_pulse(0, 10e-9, vdd), [], vdd))
     edges = crossings(data["time"], data["phi"], vdd / 2, +1)
-    edges = edges[edges > 0.3e-6]
+    edges = edges[edges > 0.2e-6]
     if edges.size < 2:
         raise SystemExit(f"startup: the ring does not run at {vin} V")
     return 1.0 / float(np.mean(np.diff(edges)))
 
 
-def judge(folder, name, text, release, vdd):
+def judge(folder, name, text, release, vdd, ring_only=False):
     data = simulate(folder, name, text)
+    gray = None if ring_only else [data[f"g{k}"] for k in range(8)]
     try:
         periods, settled = startup.settle_periods(
-            data["time"], [data[f"d{k}"] for k in range(8)], data["phi"],
-            [data[f"g{k}"] for k in range(8)], release, vdd / 2,
+            data["time"], [data[f"d{k}"] for k in range(8)], data["phi"], gray, release, vdd / 2,
         )
     except ValueError as error:
         print(f"case {name}: no measurement ({error})")
@@ -162,42 +171,51 @@ def judge(folder, name, text, release, vdd):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    seeded = []
-    power_up = []
+    figures = {"settle_periods": [], "power_up_periods": [], "wave_decay_periods": []}
     jobs = []
     for vin in INPUTS:
-        frequency = ring_frequency(folder, vin, vdd)
-        period = 1.0 / frequency
+        period = 1.0 / ring_frequency(folder, vin, vdd)
         tag = f"{vin:.2f}".replace(".", "p")
+
+        # Seeded ring and counter, left to run, then reset for the minimum width
         for index, count in enumerate(WAVEFRONTS):
             rng = np.random.default_rng(1000 * index + int(vin * 10))
-            bits = startup.seeded_state(count, rng)
-            release = 20e-9 + rng.uniform(0, period)
-            initial = ring_initial(bits, 0.6, 0.003) + counter_initial(rng, vdd)
+            initial = ring_initial(startup.seeded_state(count, rng), 0.6, 0.003) + counter_initial(rng, vdd)
+            assert_at = (PERIODS_FREE + rng.uniform(0, 1)) * period
+            release = assert_at + RESET_WIDTH
             stop = release + PERIODS_AFTER_RELEASE * period
             name = f"seed{index}_{tag}"
-            jobs.append((seeded, name, deck(name, vin, stop, release, initial, vdd), release))
+            jobs.append(("settle_periods", name, deck(name, vin, stop, reset_pulse(assert_at, release, vdd), initial, vdd), release, False))
 
-        # Latch-up state and a supply ramp from 0 V
-        release = 20e-9 + 0.37 * period
+        # Latch-up state held at full rail, then reset
+        assert_at = PERIODS_FREE * period
+        release = assert_at + RESET_WIDTH
         name = f"equal_{tag}"
-        initial = equal_initial(0.6, 0.003)
-        jobs.append((power_up, name, deck(name, vin, release + PERIODS_AFTER_RELEASE * period, release, initial, vdd), release))
-        release = RAMP_TIME + 50e-9
+        text = deck(name, vin, release + PERIODS_AFTER_RELEASE * period, reset_pulse(assert_at, release, vdd), equal_initial(0.6, 0.003), vdd)
+        jobs.append(("power_up_periods", name, text, release, False))
+
+        # Supply ramp from 0 V with RST_N low until the minimum width after it
+        release = RAMP_TIME + RESET_WIDTH
         name = f"ramp_{tag}"
         supply = f"pwl(0 0 {RAMP_TIME:.3e} {vdd})"
-        initial = [".ic v(p0)=0.003"]
-        jobs.append((power_up, name, deck(name, vin, release + PERIODS_AFTER_RELEASE * period, release, initial, supply), release))
+        text = deck(name, vin, release + PERIODS_AFTER_RELEASE * period, reset_pulse(0, release, vdd), [".ic v(p0)=0.003"], supply)
+        jobs.append(("power_up_periods", name, text, release, False))
+
+        # Three and five wavefronts without any reset, judged on the ring alone
+        for count in (3, 5):
+            rng = np.random.default_rng(77 + count + int(vin * 10))
+            name = f"waves{count}_{tag}"
+            text = deck(name, vin, PERIODS_AFTER_RELEASE * period, f"0 {vdd}", ring_initial(startup.seeded_state(count, rng), 0.6, 0.003), vdd)
+            jobs.append(("wave_decay_periods", name, text, 0.0, True))
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(lambda job: judge(folder, job[1], job[2], job[3], vdd), jobs))
-    for (target, *_), periods in zip(jobs, results):
-        target.append(periods)
+        results = list(pool.map(lambda job: judge(folder, job[1], job[2], job[3], vdd, job[4]), jobs))
+    for (figure, *_), periods in zip(jobs, results):
+        figures[figure].append(periods)
 
-    worst = max(seeded)
-    worst_power_up = max(power_up)
-    print(f"settle_periods = {worst if np.isfinite(worst) else PERIODS_AFTER_RELEASE:.3f}")
-    print(f"power_up_periods = {worst_power_up if np.isfinite(worst_power_up) else PERIODS_AFTER_RELEASE:.3f}")
+    for figure, values in figures.items():
+        worst = max(values)
+        print(f"{figure} = {worst if np.isfinite(worst) else PERIODS_AFTER_RELEASE:.3f}")
 
 
 if __name__ == "__main__":

@@ -31,54 +31,54 @@ stands in signoff/pending.
        is forced to 1/1 after the falling CLK edge and every code reads 0.
      - high
      - NOR SR latch, decision held from one decision to the next.
-     - PENDING
+     - Row sampler_decisions (bench sampler, three corners, +-20 mV at 0.2 V and VDD/2 common mode, 32 checks through each CLK-low half). Row sampler_held_in_ramp (ramp post script, all sixteen outputs from 5 ns before to 5 ns after each falling CLK edge). The sampler has a NOR latch.
    * - DR-2
      - A frequency plan centred on tt puts ff_hot above 12 MHz at 0.5 V and
        leaves ss_cold under 1 MHz of margin at 1.1 V.
      - high
      - Degeneration, bleed and mirror ratio chosen from V-to-I and ring
        sweeps at the three corners against the corner budgets.
-     - PENDING
+     - Sweeps sizing/sweep_vtoi.py and sizing/sweep_ring.py at the three corners, and the vco bench at every corner (rows vco_min_input and vco_max_input). The plan's own margins are missed by 0.34 MHz (ff_hot, 0.5 V) and 1.5 MHz (ss_cold, 1.1 V), which the frequency-plan note records and signoff/pending lists.
    * - DR-3
      - V-to-I curvature cancelled at tt only, so HD2 and HD3 fail at
        ss_cold and SNDR comes out at 37 to 46 dB.
      - high
      - Linearity budget kept per corner and per block, ring compression from
        devices that track the input device.
-     - PENDING
+     - The vco bench prints hd2_dbc and hd3_dbc at every corner. The budget does not close (HD2 -35.7 dBc at ss_cold) after four recorded attempts, so the architecture is due for another review. The sndr row needs the model, which is not built yet (pending).
    * - DR-4
      - A 9.7 MHz sample clock cannot see a counter delay beyond half a period
        on a branch that fires four times in 256 counts.
      - high
      - tau measured at every PHI edge and judged against the window, sample
        instants placed just after PHI edges and end-stage events.
-     - PENDING
+     - counter_rate command bench: tau at every PHI edge from the stage-0 crossing, window from the sampler aperture to half a period less aperture and skew, sample instants just after PHI edges and around the end-stage counts 64 (G6) and 128 (G7), offsets stepped 0 to 1 ns, 136 edges per run. The slowed end-stage copy was run once outside CI by the counter's designer (4 Gray errors, tau 3.39 ns at 200 MHz). The planted fault is not built yet (pending).
    * - DR-5
      - The first code after reset takes the pre-release phase as reference
        and reads 384 LSB low.
      - high
      - Decoder reset released through two flip-flops on the falling CLK edge,
        DOUT zero until two phases are registered.
-     - PENDING
+     - The decoder releases its reset through two flip-flops on the falling CLK edge and holds DOUT at zero until two phases are registered. The ramp bench releases RST_N 0.3 us into a CLK-high phase. The decoder's self-checking bench, which releases it in both windows, is not built yet (pending).
    * - DR-6
      - An input above about 1.2 V drives the ring past 128 MHz and wraps to a
        low code.
      - medium
      - Ceiling on ITOP set from IREF.
-     - PENDING
+     - The ITOP ceiling in filca_vtoi. The vco bench prints f_vdd_mhz at every corner (61 to 73 MHz). The 1.0 to 1.4 V ramp at ff_hot has not been run yet (pending).
    * - DR-7
      - A seeded three-wave state keeps PHI toggling and passes a start-up row
        that looks only at the count.
      - high
      - settle_periods also requires exactly one wavefront, seeds of one,
        three and five wavefronts at 0.5 V and 1.1 V.
-     - PENDING
+     - startup command bench: seeds of one, three and five wavefronts at 0.5 V and 1.1 V, settle_periods requires one wavefront in stage order as well as an upward count. The planted fault (a widened latch) is not built yet (pending).
    * - DR-8
      - Without a counter reset a wrong-parity power-up state counts down for
        up to 32 ring periods.
      - high
      - Asynchronous reset to zero from RST_N.
-     - PENDING
+     - Asynchronous reset in filca_tff and filca_dff from RST_N. The startup bench seeds master and slave of every flip-flop at random, so states with the wrong parity and illegal Johnson states occur, and releases RST_N at a seeded ring phase.
    * - R2-1
      - The loop of sixteen inverters has a stable state with P = N
        alternating by stage, which power-up from 0 V can reach and no
@@ -86,11 +86,54 @@ stands in signoff/pending.
      - high
      - The ring latch must break that state. Start-up cases with P = N
        alternating and with VDD ramped from 0 V, at every corner.
-     - PENDING
+     - Fixed at the cause with RST_N clearing n0 and n1 (the note on the ring latch-up gives the failing run). The latch alone could not break the state without holding three waves. The startup bench runs the P = N state and a VDD ramp from 0 V at 0.5 V and 1.1 V at every corner, as row power_up.
    * - R2-2
      - Early counting at ff_hot and 0.5 V (tau below the aperture) fails
        about 2% of samples, which the ramp rarely hits.
      - high
      - The ramp post script measures tau at every PHI edge at every corner
        and counts an edge outside the window as a coarse error.
-     - PENDING
+     - The ramp post script measures tau at every PHI edge at every corner and adds each edge outside the window to coarse_errors (also printed as tau_errors).
+
+
+2. Review of the ring clear
+===========================
+
+Clearing two ring nodes from RST_N changed the plan, so the change was reviewed the same way by a reviewer
+who had only the specification, the plan and a description of the change. The reviewer confirmed by hand that
+the cleared state is unique from any starting state and carries one wavefront (it leaves from stage 1, which
+the note was corrected to say), that the clear holds its nodes below 0.12 V at the ceiling current, and that
+the release meets the decoder's reset sequence. The faults found are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 6 24 34
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RC-1
+     - With RST_N low from the first instant, the asynchronous counter reset and the clear wipe every seeded
+       state before it acts, so the start-up cases show nothing about three waves, P = N or illegal Johnson
+       states.
+     - high
+     - Seeded cases now start at the full supply with RST_N high, run two ring periods, and then take a
+       1 us RST_N pulse. Three and five wavefronts are also seeded with no reset at all and judged on the
+       ring alone.
+     - startup command bench, rows startup, power_up and wave_decay, at every corner.
+   * - RC-2
+     - No minimum RST_N low width. A 100 ns pulse at 0.5 V on ss_cold (2.5 MHz) clears only four of the
+       eight positions and can leave several edges, or the P = N state, in the ring.
+     - medium
+     - RST_N has a minimum low width of 1 us, also after the supply reaches 1.5 V, stated in the port
+       description.
+     - The startup bench uses exactly the minimum width. Cases with 30, 100 and 300 ns pulses at 0.5 V on
+       ss_cold have not been run (pending).
+   * - RC-3
+     - The clear devices add about 0.5 fF to each ring node, which pulls f at 1.1 V on ss_cold below the
+       specification's 50 MHz.
+     - low
+     - It did, in the vco bench (49.77 MHz). The mirror gain was raised from 3 to 3.2 by a narrower diode.
+     - Row vco_max_input at every corner.

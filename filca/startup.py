@@ -83,7 +83,7 @@ def counter_faults(time, phi, gray, threshold):
 def settle_periods(time, differentials, phi, gray, release, threshold):
     """Ring periods from the release until ring and count stay right.
 
-    Returns (periods, settled). When the run ends before eight good periods
+    gray may be None to judge the ring alone. Returns (periods, settled). When the run ends before eight good periods
     follow the last fault, settled is False and periods counts the whole run
     after the release, so the figure fails any bound it should.
     """
@@ -92,10 +92,15 @@ def settle_periods(time, differentials, phi, gray, release, threshold):
     time = time[keep]
     differentials = [np.asarray(d)[keep] for d in differentials]
     phi = np.asarray(phi)[keep]
-    gray = [np.asarray(g)[keep] for g in gray]
-
     ring_checked, ring_bad = ring_faults(time, differentials)
-    edges, count_bad = counter_faults(time, phi, gray, threshold)
+    if gray is None:
+        edges = crossings(time, phi, threshold)
+        if edges.size < 3:
+            raise ValueError("fewer than three PHI edges")
+        count_bad = np.array([])
+    else:
+        gray = [np.asarray(g)[keep] for g in gray]
+        edges, count_bad = counter_faults(time, phi, gray, threshold)
     bad = np.concatenate([ring_bad, count_bad])
     last_bad = bad.max() if bad.size else release
     good_edges = edges[edges > last_bad]

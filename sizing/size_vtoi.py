@@ -16,7 +16,8 @@ IREF = 10e-6
 BLEED = 0.15e-6                 # by length ratio, the long device gives 0.13 to 0.29 uA
 CEILING_REFERENCE = 4e-6        # through the limiter's diode
 CEILING_RATIO = 12              # limiter against its diode, about 48 uA total
-MIRROR_RATIO = 3                # ITOP against the diode current
+MIRROR_RATIO = 3                # copies of the mirror unit that feed ITOP
+MIRROR_GAIN = 3.2               # ITOP against the diode current, +7% for the ring's clear devices
 
 # input device and degeneration
 INPUT_W, INPUT_L = 2.0, 6.0
@@ -53,7 +54,7 @@ def sizes():
         "xnceil": {"w": round(ceiling_w, 2), "l": REFERENCE_L, "model": NFET},
         "xin":    {"w": INPUT_W, "l": INPUT_L, "model": NLVT},
         "xrdeg":  {"w": DEGENERATION_W, "l": DEGENERATION_L, "model": RHIGH},
-        "xpdiode": {"w": MIRROR_W, "l": MIRROR_L, "model": PLVT},
+        "xpdiode": {"w": round(MIRROR_W * MIRROR_RATIO / MIRROR_GAIN, 3), "l": MIRROR_L, "model": PLVT},
         "xpceil": {"w": LIMITER_W, "l": LIMITER_L, "model": PLVT},
         "xplimit": {"w": LIMITER_W * CEILING_RATIO, "l": LIMITER_L, "model": PLVT},
     }

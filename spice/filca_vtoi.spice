@@ -13,7 +13,7 @@ xin       pbias  vin    src    src    sky130_fd_pr__nfet_01v8_lvt  w=2     l=6  
 xrdeg     src    vss    vss    sky130_fd_pr__res_high_po    w=0.35  l=40   ; about 38 kOhm at tt
 
 * mirror, diode and output copies
-xpdiode   pbias  pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=6     l=1    ad=1.74   as=1.74   pd=12.58  ps=12.58  ; lvt, fits at 1.5 V with 1.1 V in
+xpdiode   pbias  pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=5.625 l=1    ad=1.6313 as=1.6313 pd=11.83  ps=11.83  ; narrower than a unit, gain 3.2 covers the ring's clear loads
 xpout0    vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=6     l=1    ad=1.74   as=1.74   pd=12.58  ps=12.58  ; three units: ITOP is three diode currents
 xpout1    vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=6     l=1    ad=1.74   as=1.74   pd=12.58  ps=12.58  ; three units: ITOP is three diode currents
 xpout2    vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=6     l=1    ad=1.74   as=1.74   pd=12.58  ps=12.58  ; three units: ITOP is three diode currents

@@ -74,3 +74,13 @@ def test_garbled_input_fails():
         startup.counter_faults(time, np.zeros(100), [np.zeros(100)] * 8, 0.9)
     with pytest.raises(ValueError):
         startup.wavefronts([1, 0, 1])
+
+
+def test_ring_alone_ignores_the_count():
+    time, stages, phi, bits = ring_and_counter(20e6, 1.5e-6, skip_at=0.5e-6)
+    periods, settled = startup.settle_periods(time, stages, phi, None, 0.1e-6, 0.9)
+    assert settled
+    assert periods < 1.0
+    time, stages, phi, bits = ring_and_counter(20e6, 1.5e-6, bad_until=0.4e-6)
+    periods, settled = startup.settle_periods(time, stages, phi, None, 0.1e-6, 0.9)
+    assert periods == pytest.approx(6.0, abs=1.0)

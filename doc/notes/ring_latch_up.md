@@ -14,7 +14,8 @@ width met both needs in the front's runs.
 
 ## Fix
 RST_N now reaches the ring. filca_reset_buffer makes an active-high clear, and a minimum NMOS in stages 0 and
-1 pulls n0 and n1 low while it is asserted. That holds stages 1 to 7 at p = 1, n = 0 and leaves exactly one
-wavefront at stage 0 on release. The clear only fights the starved pull-ups. Every stage carries the same
+1 pulls n0 and n1 low while it is asserted. That holds stages 1 to 7 at p = 1, n = 0 and stage 0 at p = n = 0, so the
+ring leaves reset in the state s = 01111111, which carries exactly one wavefront. The clear needs half a ring
+period to settle, so RST_N has a minimum low width of 1 us. The clear only fights the starved pull-ups. Every stage carries the same
 pair of clear devices (the outp one held off), so the sixteen ring nodes keep equal loads. The latch stays weak
 for DR-7. The start-up bench seeds the P = N state and ramps VDD from 0 V with RST_N held low, at every corner.

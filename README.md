@@ -1,0 +1,81 @@
+# Filca
+
+Filca is a coarse-fine VCO ADC for SKY130. It digitises one channel of a wearable biopotential and
+bio-impedance chip to 46 dB SNDR in a 10 kHz band at 1 MS/s, running straight off a 1.5 to 1.95 V battery
+from -20 to 85 C. The input voltage sets a current, the current sets the frequency of an eight-stage
+pseudo-differential ring, and the ring phase is read at every sample. The fine phase is the ring's own
+state, caught by eight StrongARM samplers. The coarse phase is an 8-bit asynchronous double-edge Gray
+counter clocked by one ring phase (PHI), caught by eight more samplers at the same instant. Its one-count
+ambiguity is resolved by comparing the parity of the captured Gray code with the sampled PHI, so one counter
+and one sampling register suffice. The output is the first difference of the phase, an 11-bit code per
+sample.
+
+## 1. Block diagram
+
+```
+ VIN --[10 kOhm]--> filca_vtoi --ITOP--> filca_ring (8 stages, rail VR) <-- clear -- filca_reset_buffer
+ IREF (10 uA) ---------^   |pbias          | p0..p7, n0..n7                              ^
+                           v               |                                             |
+              filca_level_shifter <--------+--> 8 phase samplers --+                     |
+                      | PHI                                        |                     |
+                      v                                            v                     |
+              filca_counter (front: DP0..DP5, G0, G1, G6, G7;      filca_decoder ---> DOUT[10:0]
+                             G2..G5) --G0..G7--> 8 count samplers --^   (SystemVerilog, d_cosim)
+ CLK ---> filca_clock_buffer ---> 16 x filca_sampler (StrongARM + NOR latch)
+ RST_N -> counter reset, ring clear, decoder reset
+```
+
+## 2. Ports
+
+The IP has one supply, the battery. The port ranges are given below.
+
+| Port | Direction | Range | Function |
+|---|---|---|---|
+| VDD | supply | 1.5 to 1.95 V | battery, every block |
+| VSS | ground | 0 V | substrate and ground |
+| VIN | analog in | 0.5 to 1.1 V | input, from a 10 kOhm source |
+| IREF | current in | 10 uA | reference, sunk into an NMOS diode |
+| CLK | digital in | 1 MHz | sample clock, rising edge samples |
+| RST_N | digital in | active low | resets the counter and the decoder, and starts the ring |
+| DOUT[10:0] | digital out | 11 bits | first difference of the ring phase, in fine steps |
+
+RST_N must be held low for at least 1 us after VDD has reached 1.5 V at power-up, and every later reset
+pulse must be at least 1 us long. While it is low, two ring nodes are cleared, so the ring leaves reset with
+exactly one wavefront. A shorter pulse can leave the clear half done (see the review table).
+
+## 3. Results
+
+RESULTS_TABLE
+
+## 4. Use
+
+Two commands do all the set-up on a fresh machine of this kind (ngspice, Verilator and signoff installed):
+
+| Command | What it does |
+|---|---|
+| `make demo` | installs the Python packages, builds the decoder for d_cosim, and converts the eight-sample full-range ramp at tt with the whole circuit on transistors (`signoff sim signoff/filca.toml ramp --corner tt`), printing the codes, the ring's own phase advance and the coarse-error count |
+| `make test` | installs the Python packages, builds everything from source, runs the pytest suite, runs `signoff run` on every configuration in signoff/, and prints signoff/pending |
+
+CI runs `bash .ci/run`, which calls `make test`.
+
+## 5. Sign-off
+
+The project needs the `signoff` tool, which judges every bench against the limits of the specification
+(signoff/filca.limits.toml, a locked copy). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that every failure is on the pending list, signoff/pending, which `make test` prints. Each pending row
+gives the figure reached and its reason.
+
+## 6. Sources
+
+The sources are arranged as listed below.
+
+| Folder | Contents |
+|---|---|
+| spice/ | one hand-written subcircuit per block, and the levels filca, filca_ring, filca_counter, filca_sampler_array |
+| sizing/ | gm/ID and delay sweeps in ngspice (sizing/tables, generated), and the scripts that size each block |
+| benches/ | ngspice decks, command benches and post scripts |
+| filca/ | measurement code used by the post scripts |
+| rtl/ | the decoder and its d_cosim wrapper |
+| signoff/ | the configuration, the locked limits and the pending list |
+| doc/ | the review table and the design notes |
+| tests/ | pytest suite |
