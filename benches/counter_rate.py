@@ -19,7 +19,7 @@ SAMPLE_EVERY = 5
 END_STAGE_COUNTS = (64, 128)
 CLOCK_HIGH = 10e-9
 MIN_SPACING = 22e-9
-READ_DELAY = 1e-9
+READ_DELAY = 8e-9        # the bridges and d_cosim add about 1 ns each
 
 # Sampler aperture and clock skew bound the window in which the counter may
 # toggle. The apertures are the worst of the sampler's scratch bisection runs

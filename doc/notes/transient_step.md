@@ -11,7 +11,19 @@ never grew past 0.1 ns even while the ring and counter were quiet. A kit MOSFET 
 Newton iteration here, three times the figure used for the plan, because each kit device is a subcircuit
 with its own parasitic nodes (3627 equations for about 650 devices).
 
+## First fix
+The whole-circuit decks moved to `tran 1n`, which leaves the step to the truncation-error control. The same
+0.5 us took 81 s and gave the same average supply current (25.24 uA against 25.15 uA).
+
+## Second failure
+With the 1 ns cap, the tt ramp read its first three codes 64 to 240 LSB low and counted 14 PHI edges outside
+the counter window, while ss_cold was clean. At the failing edges G1 toggled on a rising PHI edge, or no bit
+moved. The same whole circuit at 0.5 V in over 1.4 us toggled G0 10 times with a 1 ns cap (also with trtol = 1)
+and 7 times with a 0.5 ns or a 0.2 ns cap, which is the right count.
+
+## Cause
+A large step at a slow ring lets the simulator step across the flip-flops' master-slave hand-over, so a
+latch settles the wrong way. It is a numerical fault, not a circuit one.
+
 ## Fix
-The whole-circuit decks use `tran 1n`, which leaves the step to the truncation-error control. The same 0.5 us
-took 81 s and gave the same average supply current (25.24 uA against 25.15 uA). The first tt ramp with this
-step ran in about 3 minutes of CPU, because the ring runs slowly over much of the ramp.
+Every whole-circuit deck (ramp, current, start-up cases, counter_rate) caps the step at 0.5 ns.
