@@ -26,7 +26,7 @@ READ_DELAY = 8e-9        # the bridges and d_cosim add about 1 ns each
 # at each corner (a 20 mV step at VDD/2), the skew the clock buffer's bound.
 APERTURE = {"tt": 0.35e-9, "ss_cold": 0.80e-9, "ff_hot": 0.25e-9}
 SKEW = 0.05e-9
-STEP_CAP = 0.5e-9
+STEP_CAP = 0.2e-9
 
 RAIL_DECK = """Filca ring rail at 1.1 V
 .include {header}

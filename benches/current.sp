@@ -29,7 +29,7 @@ xdut vdd 0 vin iref clk rst_n dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 do
 * Average over one sample period after start-up
 * ----------------------------------------------------------------------------
 .control
-tran 0.5n 2.1u
+tran 0.2n 2.1u
 meas tran iavg avg i(vdd) from=1.1u to=2.1u
 let idd = -iavg * 1e6
 echo "idd_ua = $&idd"

@@ -46,7 +46,7 @@ xdut vdd 0 vin iref clk rst_n dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 do
 .save v(xdut.cb0) v(xdut.cb1) v(xdut.cb2) v(xdut.cb3) v(xdut.cb4) v(xdut.cb5) v(xdut.cb6) v(xdut.cb7)
 
 .control
-tran 0.5n 10.7u
+tran 0.2n 10.7u
 
 * Stage differentials and codes
 let d0 = v(xdut.p0) - v(xdut.n0)

@@ -63,7 +63,7 @@ xcount  phi rst_n g0 g1 g2 g3 g4 g5 g6 g7 gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7 vdd 0 
 .save v(phi) v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7)
 
 .control
-tran 0.5n {stop}
+tran 0.2n {stop}
 let d0 = v(p0) - v(n0)
 let d1 = v(p1) - v(n1)
 let d2 = v(p2) - v(n2)

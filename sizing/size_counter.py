@@ -145,6 +145,9 @@ def front(p):
     for branch, count in p["extra"].items():
         for k in range(1, count + 1):
             out[f"xequal{branch}_{k}"] = device(steer, p["chain_width"])
+    # The end-stage branches have no equaliser to gate, so each gets one.
+    for branch in (6, 7):
+        out[f"xgate{branch}"] = device(steer, p["chain_width"])
     for branch in range(1, 8):
         out[f"xreset{branch}"] = device(pfet, MIN_WIDTH)
     return out

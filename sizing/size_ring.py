@@ -60,8 +60,12 @@ def sizes():
         "xstarveb": {"w": STARVE_W, "l": STARVE_L, "model": PLVT},
         "xloada":  {"w": LOAD_W, "l": LOAD_L, "model": PLVT},
         "xloadb":  {"w": LOAD_W, "l": LOAD_L, "model": PLVT},
-        "xoutp":   {"w": 0.84, "l": 0.15, "model": PFET},
-        "xoutn":   {"w": 0.42, "l": 0.15, "model": NFET},
+        "xoutp1":  {"w": 2 * 0.84, "l": 0.15, "model": PFET},
+        "xoutp2":  {"w": 2 * 0.84, "l": 0.15, "model": PFET},
+        "xfbp":    {"w": 0.42, "l": 0.15, "model": PFET},
+        "xoutn1":  {"w": 2 * 0.42, "l": 0.15, "model": NFET},
+        "xoutn2":  {"w": 2 * 0.42, "l": 0.15, "model": NFET},
+        "xfbn":    {"w": 0.42, "l": 0.15, "model": NFET},
     })
     return {
         "filca_ring_stage": stage,

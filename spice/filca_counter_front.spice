@@ -22,25 +22,32 @@ xsteer3_hit  branch4_1 g3   tail3     vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0
 xsteer3_pass tail4     gb3  tail3     vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; lvt, matches its pair
 xsteer4_hit  branch5_1 g4   tail4     vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; lvt, six in series within 0.25 ns at ss_cold
 xsteer4_pass tail5     gb4  tail4     vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; lvt, matches its pair
-xsteer5_hit  clk6      g5   tail5     vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; lvt, six in series within 0.25 ns at ss_cold
-xsteer5_pass clk7      gb5  tail5     vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; lvt, matches its pair
+xsteer5_hit  branch6_1 g5   tail5     vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; lvt, six in series within 0.25 ns at ss_cold
+xsteer5_pass branch7_1 gb5  tail5     vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; lvt, matches its pair
 
 * branch equalisers
+* The last device of every branch is gated by phib, which leads the pulse by
+* one inverter either way. A rising pulse then never reaches a clk line that
+* the last falling edge left low, and a partial rise there had clocked G1.
 xequal1_1    branch1_2 vdd  branch1_1 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pads a short branch to six in series
 xequal1_2    branch1_3 vdd  branch1_2 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pads a short branch to six in series
 xequal1_3    branch1_4 vdd  branch1_3 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pads a short branch to six in series
 xequal1_4    branch1_5 vdd  branch1_4 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pads a short branch to six in series
-xequal1_5    clk1      vdd  branch1_5 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pads a short branch to six in series
+xequal1_5    clk1      phib branch1_5 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; gated by phib, shuts before the pulse rises
 xequal2_1    branch2_2 vdd  branch2_1 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pads a short branch to six in series
 xequal2_2    branch2_3 vdd  branch2_2 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pads a short branch to six in series
 xequal2_3    branch2_4 vdd  branch2_3 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pads a short branch to six in series
-xequal2_4    clk2      vdd  branch2_4 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pads a short branch to six in series
+xequal2_4    clk2      phib branch2_4 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; gated by phib, shuts before the pulse rises
 xequal3_1    branch3_2 vdd  branch3_1 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pads a short branch to six in series
 xequal3_2    branch3_3 vdd  branch3_2 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pads a short branch to six in series
-xequal3_3    clk3      vdd  branch3_3 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pads a short branch to six in series
+xequal3_3    clk3      phib branch3_3 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; gated by phib, shuts before the pulse rises
 xequal4_1    branch4_2 vdd  branch4_1 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pads a short branch to six in series
-xequal4_2    clk4      vdd  branch4_2 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pads a short branch to six in series
-xequal5_1    clk5      vdd  branch5_1 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pads a short branch to six in series
+xequal4_2    clk4      phib branch4_2 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; gated by phib, shuts before the pulse rises
+xequal5_1    clk5      phib branch5_1 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; gated by phib, shuts before the pulse rises
+
+* end-stage gates
+xgate6       clk6      phib branch6_1 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; gated by phib, shuts before the pulse rises
+xgate7       clk7      phib branch7_1 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; gated by phib, shuts before the pulse rises
 
 * branch resets
 xreset1      clk1      g0   vdd       vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, restores clk1 while G0 is low
@@ -62,6 +69,8 @@ xg7 clk7 g6  rst_n g7 gb7 vdd vss filca_dff
 * wire loads
 cw_phib      phib      vss 1f   ; wire estimate
 cw_pulse     pulse     vss 2f   ; wire estimate
+cw_branch6_1 branch6_1 vss 0.5f ; wire estimate
+cw_branch7_1 branch7_1 vss 0.5f ; wire estimate
 cw_clk0      clk0      vss 1f   ; wire estimate
 cw_tail1     tail1     vss 1f   ; wire estimate
 cw_tail2     tail2     vss 1f   ; wire estimate

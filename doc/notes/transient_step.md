@@ -25,5 +25,11 @@ and 7 times with a 0.5 ns or a 0.2 ns cap, which is the right count.
 A large step at a slow ring lets the simulator step across the flip-flops' master-slave hand-over, so a
 latch settles the wrong way. It is a numerical fault, not a circuit one.
 
+## Second fix, and a third failure
+The decks moved to a 0.5 ns cap. A start-up case at tt, 0.5 V in (seed 0, after a 1 us reset) still stepped
+its count back at a few edges with that cap, and settled within 0.28 ring periods, counting 0 to 35 without a
+fault, with a 0.2 ns or a 0.1 ns cap on the same netlist.
+
 ## Fix
-Every whole-circuit deck (ramp, current, start-up cases, counter_rate) caps the step at 0.5 ns.
+Every whole-circuit deck (ramp, current, start-up cases, counter_rate) caps the step at 0.2 ns. That case ran
+in 52 s of CPU for 3.5 us.
