@@ -7,8 +7,12 @@ CODE_MODULUS = 2048
 COARSE_STEP = 4
 
 
-def crossings(time, signal, level=0.0, direction=0):
-    """Interpolated times where signal crosses level (+1 rising, -1 falling, 0 both)."""
+def crossings(time, signal, level=0.0, direction=0, hysteresis=0.0):
+    """Interpolated times where signal crosses level (+1 rising, -1 falling, 0 both).
+
+    With a hysteresis, a crossing counts only once the signal has gone that far
+    past the level, so wiggles of a node held near the level are ignored.
+    """
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float) - level
     if time.shape != signal.shape or time.size < 2:
@@ -17,12 +21,31 @@ def crossings(time, signal, level=0.0, direction=0):
         raise ValueError("signal not finite or time not increasing")
     above = signal > 0
     index = np.nonzero(above[1:] != above[:-1])[0]
+    if hysteresis > 0:
+        index = _settled(signal, index, hysteresis)
     if direction > 0:
         index = index[above[index + 1]]
     elif direction < 0:
         index = index[~above[index + 1]]
     a, b = signal[index], signal[index + 1]
     return time[index] + (time[index + 1] - time[index]) * (-a / (b - a))
+
+
+def _settled(signal, index, hysteresis):
+    """Keep the last raw crossing before each move past the hysteresis band."""
+    state = 0
+    kept = []
+    for i in range(signal.size):
+        if signal[i] > hysteresis and state != 1:
+            state = 1
+        elif signal[i] < -hysteresis and state != -1:
+            state = -1
+        else:
+            continue
+        before = index[index < i]
+        if before.size and (not kept or before[-1] != kept[-1]):
+            kept.append(before[-1])
+    return np.array(kept, dtype=int)
 
 
 def ring_phase(time, differentials):

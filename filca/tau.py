@@ -5,6 +5,10 @@ import numpy as np
 
 from filca.ramp import crossings
 
+# Stage 0 sits at zero while the ring is cleared, where numerical wiggles
+# would count as edges.
+REFERENCE_HYSTERESIS = 0.02
+
 
 def counter_delays(time, reference, gray, threshold, start, skip=1):
     """Delay from each stage-0 crossing to the counter bit that follows it.
@@ -17,7 +21,7 @@ def counter_delays(time, reference, gray, threshold, start, skip=1):
     is absorbed by the Johnson stage and toggles nothing.
     Returns arrays: edge times, half periods, tau, bit (-1 where none).
     """
-    edges = crossings(time, reference)
+    edges = crossings(time, reference, hysteresis=REFERENCE_HYSTERESIS)
     edges = edges[edges > start][skip:]
     if edges.size < 3:
         raise ValueError("fewer than three reference edges after the start")

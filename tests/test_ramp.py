@@ -112,3 +112,12 @@ def test_raw_reader_round_trip_and_truncation(tmp_path):
         raw.read(short)
     with pytest.raises(FileNotFoundError):
         raw.read(tmp_path / "missing.raw")
+
+
+def test_hysteresis_ignores_wiggles_of_a_held_node():
+    time = np.linspace(0, 1e-6, 10001)
+    signal = np.where(time < 0.5e-6, 1e-4 * np.sin(2 * np.pi * 50e6 * time), np.sin(2 * np.pi * 5e6 * (time - 0.5e-6)))
+    assert ramp.crossings(time, signal).size > 10
+    kept = ramp.crossings(time, signal, hysteresis=0.02)
+    assert kept.size == 5
+    assert kept[1] == pytest.approx(0.6e-6, abs=1e-9)
