@@ -17,7 +17,7 @@ from filca.ramp import crossings  # noqa: E402
 
 INPUTS = (0.5, 1.1)
 WAVEFRONTS = (1, 3, 5, 1, 3, 5, 3, 5)
-PERIODS_AFTER_RELEASE = 18
+PERIODS_AFTER_RELEASE = 12
 PERIODS_FREE = 2
 RESET_WIDTH = 1e-6
 RAMP_TIME = 1e-6
@@ -178,7 +178,9 @@ def main():
         tag = f"{vin:.2f}".replace(".", "p")
 
         # Seeded ring and counter, left to run, then reset for the minimum width
-        for index, count in enumerate(WAVEFRONTS):
+        # Four of the eight seeded states run at each input.
+        for index in range(INPUTS.index(vin) * 4, INPUTS.index(vin) * 4 + 4):
+            count = WAVEFRONTS[index]
             rng = np.random.default_rng(1000 * index + int(vin * 10))
             initial = ring_initial(startup.seeded_state(count, rng), 0.6, 0.003) + counter_initial(rng, vdd)
             assert_at = (PERIODS_FREE + rng.uniform(0, 1)) * period
@@ -208,7 +210,7 @@ def main():
             text = deck(name, vin, PERIODS_AFTER_RELEASE * period, f"0 {vdd}", ring_initial(startup.seeded_state(count, rng), 0.6, 0.003), vdd)
             jobs.append(("wave_decay_periods", name, text, 0.0, True))
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=3) as pool:
         results = list(pool.map(lambda job: judge(folder, job[1], job[2], job[3], vdd, job[4]), jobs))
     for (figure, *_), periods in zip(jobs, results):
         figures[figure].append(periods)

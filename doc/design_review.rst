@@ -52,7 +52,7 @@ stands in signoff/pending.
      - high
      - tau measured at every PHI edge and judged against the window, sample
        instants placed just after PHI edges and end-stage events.
-     - counter_rate command bench: tau at every PHI edge from the stage-0 crossing, window from the sampler aperture to half a period less aperture and skew, sample instants just after PHI edges and around the end-stage counts 64 (G6) and 128 (G7), offsets stepped 0 to 1 ns, 136 edges per run. The slowed end-stage copy was run once outside CI by the counter's designer (4 Gray errors, tau 3.39 ns at 200 MHz). The planted fault is not built yet (pending).
+     - counter_rate command bench: tau at every PHI edge from the stage-0 crossing, window from the sampler aperture to half a period less aperture and skew, sample instants just after PHI edges and around the end-stage counts 64 (G6) and 128 (G7), offsets stepped 0 to 1 ns, 136 edges per run. In the CI run of commit c23c167 the row is unmet at 85 C (tau up to 3.76 ns against a 3.32 ns window) and stands in signoff/pending. The slowed end-stage copy was run once outside CI by the counter's designer (4 Gray errors, tau 3.39 ns at 200 MHz). The planted fault is not built yet (pending).
    * - DR-5
      - The first code after reset takes the pre-release phase as reference
        and reads 384 LSB low.
@@ -72,7 +72,7 @@ stands in signoff/pending.
      - high
      - settle_periods also requires exactly one wavefront, seeds of one,
        three and five wavefronts at 0.5 V and 1.1 V.
-     - startup command bench: seeds of one, three and five wavefronts at 0.5 V and 1.1 V, settle_periods requires one wavefront in stage order as well as an upward count. The planted fault (a widened latch) is not built yet (pending).
+     - startup command bench: seeds of one, three and five wavefronts at 0.5 V and 1.1 V, settle_periods requires one wavefront in stage order as well as an upward count. Rows startup and wave_decay (three and five wavefronts with no reset, judged on the ring alone). The planted fault (a widened latch) is not built yet (pending).
    * - DR-8
      - Without a counter reset a wrong-parity power-up state counts down for
        up to 32 ring periods.

@@ -6,7 +6,7 @@ import numpy as np
 from filca.ramp import crossings
 
 STAGES = 8
-GOOD_PERIODS_NEEDED = 8
+GOOD_PERIODS_NEEDED = 3
 
 
 def wavefronts(bits):

@@ -45,7 +45,30 @@ exactly one wavefront. A shorter pulse can leave the clear half done (see the re
 
 ## 3. Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn yet) and comes from the CI run of commit c23c167
+(`bash .ci/run` on a clean clone), except where a row says otherwise. The ramp figures were computed again by
+benches/ramp_post.py on that run's waveforms after the fix in the note on the first ring edge after reset.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| coarse_errors (eight-sample ramp) | 0 | 0 | 0 | 0 | met |
+| conversion_error (ramp, worst code) | at most 2 LSB | 0.61 LSB | 0.84 LSB | 0.76 LSB | met |
+| supply_current (0.8 V) | at most 100 uA | 27.9 uA | | | met |
+| vco_min_input (0.5 V) | 2 to 12 MHz | 7.93 MHz | 3.46 MHz | 11.35 MHz | met |
+| vco_max_input (1.1 V) | 50 to 120 MHz | 62.33 MHz | 51.55 MHz | 64.40 MHz | met |
+| f at VIN = VDD (unjudged) | under 128 MHz | 72.80 MHz | 61.61 MHz | 72.77 MHz | met |
+| HD2 / HD3, 0.65 to 0.95 V (unjudged) | -50 / -56 dBc (plan) | -45.3 / -50.4 dBc | -34.5 / -44.2 dBc | -43.7 / -56.6 dBc | unmet |
+| counter_rate (120 MHz, 1.5 V, -20 and 85 C, 8 samples) | 0 decode errors | | up to 40, tau up to 3.76 ns | | unmet, pending |
+| startup (worst of 16 seeded cases) | at most 8 periods | STARTUP_TT | STARTUP_SS | STARTUP_FF | STARTUP_STATUS |
+| power_up (P = N and VDD ramp, own row) | at most 8 periods | POWER_TT | POWER_SS | POWER_FF | POWER_STATUS |
+| wave_decay (three and five waves, own row) | at most 8 periods | WAVE_TT | WAVE_SS | WAVE_FF | WAVE_STATUS |
+| counter_sequence (counter alone, own row) | 0 | COUNT_TT | COUNT_SS | COUNT_FF | COUNT_STATUS |
+| sampler_decisions (own row) | 0 | SAMP_TT | SAMP_SS | SAMP_FF | SAMP_STATUS |
+| sampler_held_in_ramp (own row) | 0 edges | 0 | 0 | 0 | met |
+| sndr, model_agreement, decoder rows | | | | | not built, pending |
+
+The resolution is 11 bits per sample at 1 MS/s. signoff/pending lists every row that is unmet or not built,
+with its figure and reason.
 
 ## 4. Use
 

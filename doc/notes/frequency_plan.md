@@ -17,7 +17,7 @@ The chosen values are listed below.
 | input device | nfet_01v8_lvt, W 2 um, L 6 um |
 | degeneration | res_high_po, W 0.35 um, L 40 um |
 | bleed | nfet_01v8 W 0.42 um, L 7 um from the 10 uA diode, 0.13 uA (ss_cold) to 0.29 uA (ff_hot) |
-| mirror ratio | 3 |
+| mirror gain | 3.2 (three unit copies over a 5.625 um diode) |
 | ceiling | 12 x 4 uA through the limiter, shared by diode and copies |
 | ITOP at tt, 0.8 V | 9.1 uA |
 
@@ -29,16 +29,22 @@ res_high_po), currents from sizing/sweep_vtoi.py with the rail held at 0.7 V.
 
 | Check | Budget | tt | ss_cold | ff_hot | Result |
 |---|---|---|---|---|---|
-| f at 0.5 V, ff_hot | at most 11 MHz | | | 11.34 MHz | unmet |
-| f at 0.5 V, ss_cold | at least 2.5 MHz | | 3.47 MHz | | met |
-| f at 1.1 V, ss_cold | at least 52 MHz | | 50.53 MHz | | unmet |
-| f at 1.1 V, ff_hot | at most 115 MHz | | | 62.95 MHz | met |
-| ITOP ratio, 0.5 V ff_hot to 0.8 V tt | at most 0.30 | | | 0.282 | met |
-| f at VIN = VDD | under 128 MHz | 72.94 MHz | 61.45 MHz | 72.85 MHz | met |
-| f at 0.5 V (specification) | 2 to 12 MHz | 7.91 MHz | 3.47 MHz | 11.34 MHz | met |
-| f at 1.1 V (specification) | 50 to 120 MHz | 61.11 MHz | 50.53 MHz | 62.95 MHz | met |
-| HD2, 0.65 to 0.95 V | at most -50 dBc | -43.0 dBc | -35.7 dBc | -41.2 dBc | unmet |
-| HD3, 0.65 to 0.95 V | at most -56 dBc | -51.6 dBc | -44.5 dBc | -56.9 dBc | unmet at tt and ss_cold |
+| f at 0.5 V, ff_hot | at most 11 MHz | | | 11.35 MHz | unmet |
+| f at 0.5 V, ss_cold | at least 2.5 MHz | | 3.46 MHz | | met |
+| f at 1.1 V, ss_cold | at least 52 MHz | | 51.55 MHz | | unmet |
+| f at 1.1 V, ff_hot | at most 115 MHz | | | 64.40 MHz | met |
+| ITOP ratio, 0.5 V ff_hot to 0.8 V tt | at most 0.30 | | | 0.282 (gain 3) | met |
+| f at VIN = VDD | under 128 MHz | 72.80 MHz | 61.61 MHz | 72.77 MHz | met |
+| f at 0.5 V (specification) | 2 to 12 MHz | 7.93 MHz | 3.46 MHz | 11.35 MHz | met |
+| f at 1.1 V (specification) | 50 to 120 MHz | 62.33 MHz | 51.55 MHz | 64.40 MHz | met |
+| HD2, 0.65 to 0.95 V | at most -50 dBc | -45.3 dBc | -34.5 dBc | -43.7 dBc | unmet |
+| HD3, 0.65 to 0.95 V | at most -56 dBc | -50.4 dBc | -44.2 dBc | -56.6 dBc | unmet at tt and ss_cold |
+
+The frequencies, HD2 and HD3 above come from the vco testbench in the CI run of commit c23c167 (`signoff run
+signoff/filca.toml` on a clean clone), with the ring's clear devices and the mirror gain of 3.2. They are from
+the schematic. The clear devices first pulled f at 1.1 V on ss_cold to 49.77 MHz, under the specification's
+50 MHz, which the higher mirror gain restored. The ITOP ratio is from the V-to-I sweep at the earlier gain of
+3, and the ratio does not depend on the gain.
 
 The ITOP ratio is the diode current ratio, because the bleed flows through the diode and the mirror
 copies it: ITOP is 2.58 uA at 0.5 V on ff_hot and 9.14 uA at 0.8 V on tt.
