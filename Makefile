@@ -17,7 +17,7 @@ all: cosim
 # Python packages
 # ----------------------------------------------------------------------------
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy matplotlib
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
 
 # ----------------------------------------------------------------------------
 # Decoder for d_cosim

@@ -52,7 +52,7 @@ stands in signoff/pending.
      - high
      - tau measured at every PHI edge and judged against the window, sample
        instants placed just after PHI edges and end-stage events.
-     - counter_rate command bench: tau at every PHI edge from the stage-0 crossing, window from the sampler aperture to half a period less aperture and skew, sample instants just after PHI edges and around the end-stage counts 64 (G6) and 128 (G7), offsets stepped 0 to 1 ns, 136 edges per run. In the CI run of commit c23c167 the row is unmet at 85 C (tau up to 3.76 ns against a 3.32 ns window) and stands in signoff/pending. The slowed end-stage copy was run once outside CI by the counter's designer (4 Gray errors, tau 3.39 ns at 200 MHz). The planted fault is not built yet (pending).
+     - counter_rate command bench: tau at every PHI edge from the stage-0 crossing, window from the sampler aperture to half a period less aperture and skew, sample instants just after PHI edges and around the end-stage counts 64 (G6) and 128 (G7), offsets stepped 0 to 1 ns, 136 edges per run. In the CI run of commit c23c167 the row is unmet at 85 C (tau up to 4.13 ns against a 3.32 ns window) and stands in signoff/pending. The slowed end-stage copy was run once outside CI by the counter's designer (4 Gray errors, tau 3.39 ns at 200 MHz). The planted fault is not built yet (pending).
    * - DR-5
      - The first code after reset takes the pre-release phase as reference
        and reads 384 LSB low.

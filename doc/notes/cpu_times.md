@@ -12,12 +12,14 @@ cap the step at 0.2 ns.
 | ramp | ff_hot | 41.9 min |
 | current (whole circuit, 2.1 us) | tt | 7.6 min |
 | vco (13 inputs) | tt / ss_cold / ff_hot | 3.0 / 2.1 / 3.1 min |
-| counter_rate (136 edges at 120 MHz) | ss_cold, per mismatch sample | COUNTER_RATE_TIME |
-| startup (24 cases) | tt / ss_cold / ff_hot | STARTUP_TIME |
-| counter (264 edges, 50 ps steps) | tt / ss_cold / ff_hot | COUNTER_TIME |
-| sampler | tt / ss_cold / ff_hot | SAMPLER_TIME |
+| counter_rate (136 edges at 120 MHz) | ss_cold, per mismatch sample | 12.4 to 16.8 min (17.7 min at 200 MHz) |
+| startup (16 cases) | tt / ss_cold / ff_hot | tt and ff_hot about 10 min each, ss_cold over 20 min, three cases at a time (1) |
+| counter (264 edges, 50 ps steps) | tt / ss_cold / ff_hot | 6.3 / 7.3 / 6.2 min (1) |
+| sampler | tt / ss_cold / ff_hot | 0.6 / 0.7 / 0.6 min (1) |
 
-The ramp at ff_hot misses the plan's 30-minute bound by 12 minutes, and the whole CI run took CI_TIME against
-the plan's aim of 30 minutes. Both stand in signoff/pending. The 0.2 ns cap is what the counter's flip-flops
+The ramp at ff_hot misses the plan's 30-minute bound by 12 minutes, and the whole CI run has not been timed to its end (it was stopped after an hour), against the plan's aim of
+30 minutes. Both stand in signoff/pending. The 0.2 ns cap is what the counter's flip-flops
 need to be simulated correctly (see the note on the whole-circuit transient), so the time has to come from
 elsewhere, for instance fewer devices in the samplers, which make up almost half of the circuit.
+
+(1) From `signoff sim` runs of the same netlists after that CI run, the start-up bench in its final form.
