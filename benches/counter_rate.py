@@ -238,19 +238,9 @@ def main():
 
     # Sampled codes against the stand-in's phase
     events = ramp.ring_phase(time, differentials)
-    samples = ramp.crossings(time, data["ckb"], vdd / 2, -1)
-    registers = ramp.crossings(time, data["clk"], vdd / 2, -1)
-    registers = registers[registers + READ_DELAY < time[-1]]
-    codes = np.rint(ramp.sample_at(time, data["code"], registers + READ_DELAY)).astype(int)
-    valid = np.nonzero(codes != 0)[0]
-    if valid.size == 0:
-        raise SystemExit("counter_rate: DOUT never left zero")
-    true_codes = []
-    for edge in registers[valid[0]:]:
-        before = samples[samples < edge]
-        start, end = ramp.phase_at(events, before[-2:])
-        true_codes.append(end - start)
-    codes = codes[valid[0]:]
+    _, codes, true_codes = ramp.registered_codes(
+        time, data["code"], data["clk"], data["ckb"], events, vdd / 2, READ_DELAY
+    )
     _, worst, coarse = ramp.code_errors(codes, true_codes)
 
     print(f"ring VR {swing:.3f} V, {taus.size} edges, {codes.size} codes, worst code error {worst:.2f} LSB")

@@ -28,25 +28,10 @@ def main():
     # Ring phase
     events = ramp.ring_phase(time, [data[f"d{k}"] for k in range(STAGES)])
 
-    # Sampling and register instants
-    samples = ramp.crossings(time, data["ckb"], vdd / 2, -1)
-    registers = ramp.crossings(time, data["clk"], vdd / 2, -1)
-    registers = registers[registers + READ_DELAY < time[-1]]
-
     # Codes registered at each falling edge
-    codes = np.rint(ramp.sample_at(time, data["code"], registers + READ_DELAY)).astype(int)
-    valid = np.nonzero(codes != 0)[0]
-    if valid.size == 0:
-        raise SystemExit("ramp_post: DOUT never left zero")
-    judged = registers[valid[0]:]
-    codes = codes[valid[0]:]
-    true_codes = []
-    for edge in judged:
-        before = samples[samples < edge]
-        if before.size < 2:
-            raise SystemExit(f"ramp_post: fewer than two samples before {edge:.3e} s")
-        start, stop = ramp.phase_at(events, before[-2:])
-        true_codes.append(stop - start)
+    registers, codes, true_codes = ramp.registered_codes(
+        time, data["code"], data["clk"], data["ckb"], events, vdd / 2, READ_DELAY
+    )
     if codes.size < CODES_NEEDED:
         raise SystemExit(f"ramp_post: {codes.size} codes, {CODES_NEEDED} needed")
     error, worst, coarse = ramp.code_errors(codes, true_codes)

@@ -94,6 +94,30 @@ def bits_to_codes(bits, threshold):
     return codes
 
 
+def registered_codes(time, code, clk, ckb, events, threshold, read_delay):
+    """Codes registered at the falling CLK edges and the ring's own advance for each.
+
+    Codes are judged from the first non-zero one. Each is paired with the phase
+    advance between the two sampling instants (falling ckb) before its edge.
+    Returns every register instant, the judged codes and their true values.
+    """
+    samples = crossings(time, ckb, threshold, -1)
+    registers = crossings(time, clk, threshold, -1)
+    registers = registers[registers + read_delay < time[-1]]
+    codes = np.rint(sample_at(time, code, registers + read_delay)).astype(int)
+    valid = np.nonzero(codes != 0)[0]
+    if valid.size == 0:
+        raise ValueError("DOUT never left zero")
+    true_codes = []
+    for edge in registers[valid[0]:]:
+        before = samples[samples < edge]
+        if before.size < 2:
+            raise ValueError(f"fewer than two samples before {edge:.3e} s")
+        start, stop = phase_at(events, before[-2:])
+        true_codes.append(stop - start)
+    return registers, codes[valid[0]:], np.array(true_codes)
+
+
 def sample_at(time, signal, instants):
     """Signal values at instants, rejecting instants outside the record."""
     instants = np.asarray(instants, dtype=float)

@@ -121,3 +121,21 @@ def test_hysteresis_ignores_wiggles_of_a_held_node():
     kept = ramp.crossings(time, signal, hysteresis=0.02)
     assert kept.size == 5
     assert kept[1] == pytest.approx(0.6e-6, abs=1e-9)
+
+
+def test_registered_codes_pair_each_code_with_its_own_samples():
+    step = 1e-9
+    time = np.arange(0.0, 4.2e-6, step)
+    clk = np.where((time % 1e-6) < 0.5e-6, 1.8, 0.0)
+    ckb = 1.8 - clk
+    events = np.arange(0.0, 4.2e-6, 2e-9)
+    code = np.zeros_like(time)
+    code[time >= 2.5e-6 + 3e-9] = 500.0
+    code[time >= 3.5e-6 + 3e-9] = 500.0
+    registers, codes, true_codes = ramp.registered_codes(time, code, clk, ckb, events, 0.9, 8e-9)
+    assert list(codes) == [500, 500]
+    assert true_codes == pytest.approx([500.0, 500.0], abs=0.01)
+    late = ramp.registered_codes(time, code, clk, ckb, events, 0.9, 1e-9)[1]
+    assert list(late) == [500]
+    with pytest.raises(ValueError):
+        ramp.registered_codes(time, np.zeros_like(time), clk, ckb, events, 0.9, 8e-9)
