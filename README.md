@@ -70,7 +70,8 @@ benches/ramp_post.py on that run's waveforms after the fix in the note on the fi
 (1) From `signoff sim` runs of the final netlists after that CI run (the sampler figures from its post
 script on those runs' waveforms).
 (2) The start-up bench at ss_cold had not finished when these figures were written. Every case that had
-finished settled within 0.82 ring periods (6 of 16 cases, all at 0.5 V).
+finished settled, the seeded, P = N and supply-ramp cases within 0.82 ring periods and the wavefront
+cases within 1.35 (9 of 16 cases).
 
 The resolution is 11 bits per sample at 1 MS/s. signoff/pending lists every row that is unmet or not built,
 with its figure and reason.
