@@ -2,7 +2,6 @@
 # counter_rate.py           Counter at a fixed ring rate, decode errors
 # ============================================================================
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from filca import ramp, raw, tau  # noqa: E402
+from filca.deck import run  # noqa: E402
 
 RELEASE = 50e-9
 EDGES = 136
@@ -186,18 +186,6 @@ def clock_pwl(instants, vdd):
         points.append(f"{t - 0.1e-9:.5e} 0 {t:.5e} {vdd}")
         points.append(f"{t + CLOCK_HIGH:.5e} {vdd} {t + CLOCK_HIGH + 0.1e-9:.5e} 0")
     return " ".join(points)
-
-
-def run(folder, name, text):
-    """Run one deck in the bench's folder and return its log."""
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise SystemExit(f"counter_rate: ngspice failed on {name}, see {log}")
-    return log
 
 
 def main():

@@ -2,7 +2,6 @@
 # startup.py                Seeded start-up cases of ring and counter
 # ============================================================================
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -13,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from filca import raw, startup  # noqa: E402
+from filca.deck import run as deck_run  # noqa: E402
 from filca.ramp import crossings  # noqa: E402
 
 INPUTS = (0.5, 1.1)
@@ -111,13 +111,9 @@ def counter_initial(rng, vdd):
 
 
 def simulate(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    if result.returncode != 0 or not (folder / f"{name}.raw").exists():
-        raise SystemExit(f"startup: ngspice failed on {name}, see {log}")
+    log = deck_run(folder, name, text)
+    if not (folder / f"{name}.raw").exists():
+        raise SystemExit(f"startup: {name} wrote no waveforms, see {log}")
     return raw.read(folder / f"{name}.raw")
 
 
