@@ -9,7 +9,7 @@ COSIM     := $(BUILD)/cosim
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL       := rtl/filca_decoder.sv rtl/filca_decoder_cosim.sv
 
-.PHONY: all setup cosim demo test pytest signoff pending tables clean
+.PHONY: all setup cosim demo test pytest signoff pending tables crossings sampler-offset clean
 
 all: cosim
 
@@ -38,6 +38,8 @@ $(COSIM)/filca_decoder_cosim.so: $(RTL)
 # Main job
 # ----------------------------------------------------------------------------
 demo: setup cosim
+	@echo "=== converting the eight-sample ramp at tt, whole circuit on transistors"
+	@echo "=== one ngspice run of 10.7 us, about 8 to 10 minutes on an idle machine with no output until it ends"
 	signoff sim signoff/filca.toml ramp --corner tt
 	@echo "=== codes, ring phase advance and error per sample (LSB)"
 	@cat $(BUILD)/signoff/filca.sim.ramp/spec/ramp/tt/post.log
@@ -59,6 +61,30 @@ signoff: cosim
 pending:
 	@echo "=== signoff/pending"
 	@cat signoff/pending
+
+# ----------------------------------------------------------------------------
+# Sweeps outside CI
+# ----------------------------------------------------------------------------
+# Each block's shortest bench at the crossings of process, supply, temperature
+# and passives that the specification's ranges allow. Results are recorded in
+# the crossings note.
+CROSSINGS        := ss_cold_rc_nom ff_hot_low_vdd ss_cold_rc_low ff_hot_rc_high
+CROSSING_BENCHES := vco sampler counter startup
+
+crossings: setup cosim
+	@mkdir -p $(BUILD)/crossings
+	@for corner in $(CROSSINGS); do \
+	    echo "=== crossing $$corner"; \
+	    signoff sim benches/sweeps.toml $(CROSSING_BENCHES) --corner $$corner \
+	        --out $(BUILD)/crossings/$$corner 2>&1 | tee $(BUILD)/crossings/$$corner.log; \
+	done
+
+sampler-offset: setup
+	@mkdir -p $(BUILD)/sweeps
+	@for corner in tt ss_cold ff_hot; do \
+	    signoff sim benches/sweeps.toml sampler_offset --corner $$corner --samples 16 \
+	        --out $(BUILD)/sweeps/offset_$$corner 2>&1 | tee $(BUILD)/sweeps/offset_$$corner.log; \
+	done
 
 tables:
 	$(PYTHON) sizing/sweep_gmid.py

@@ -174,8 +174,7 @@ def main():
         tag = f"{vin:.2f}".replace(".", "p")
 
         # Seeded ring and counter, left to run, then reset for the minimum width
-        # Four of the eight seeded states run at each input.
-        for index in range(INPUTS.index(vin) * 4, INPUTS.index(vin) * 4 + 4):
+        for index in range(len(WAVEFRONTS)):
             count = WAVEFRONTS[index]
             rng = np.random.default_rng(1000 * index + int(vin * 10))
             initial = ring_initial(startup.seeded_state(count, rng), 0.6, 0.003) + counter_initial(rng, vdd)

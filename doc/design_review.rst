@@ -45,14 +45,14 @@ stands in signoff/pending.
      - high
      - Linearity budget kept per corner and per block, ring compression from
        devices that track the input device.
-     - The vco bench prints hd2_dbc and hd3_dbc at every corner. The budget does not close (HD2 -35.7 dBc at ss_cold) after four recorded attempts, so the architecture is due for another review. The sndr row needs the model, which is not built yet (pending).
+     - The vco bench prints hd2_dbc and hd3_dbc at every corner. The budget did not close in the first circuit (HD2 -34.5 dBc at ss_cold, vco bench in the CI run of commit c23c167) after four recorded attempts, so the architecture is due for another review. The sndr row needs the model, which is not built yet (pending).
    * - DR-4
      - A 9.7 MHz sample clock cannot see a counter delay beyond half a period
        on a branch that fires four times in 256 counts.
      - high
      - tau measured at every PHI edge and judged against the window, sample
        instants placed just after PHI edges and end-stage events.
-     - counter_rate command bench: tau at every PHI edge from the stage-0 crossing, window from the sampler aperture to half a period less aperture and skew, sample instants just after PHI edges and around the end-stage counts 64 (G6) and 128 (G7), offsets stepped 0 to 1 ns, 136 edges per run. In the CI run of commit c23c167 the row is unmet at 85 C (tau up to 4.13 ns against a 3.32 ns window) and stands in signoff/pending. The slowed end-stage copy was run once outside CI by the counter's designer (4 Gray errors, tau 3.39 ns at 200 MHz). The planted fault is not built yet (pending).
+     - counter_rate command bench: tau at every PHI edge from the stage-0 crossing, window from the sampler aperture to half a period less aperture and skew, sample instants just after PHI edges and around the end-stage counts 64 (G6) and 128 (G7), offsets stepped 0 to 1 ns, 136 edges per run. In the CI run of commit c23c167 the row is unmet at 85 C (tau up to 4.13 ns against a 3.32 ns window) and stands in signoff/pending. A copy with the end-stage branch slowed was run once outside CI on the counter bench (4 Gray errors, tau 3.39 ns at 200 MHz). The planted fault is not built yet (pending).
    * - DR-5
      - The first code after reset takes the pre-release phase as reference
        and reads 384 LSB low.
@@ -99,11 +99,10 @@ stands in signoff/pending.
 2. Review of the ring clear
 ===========================
 
-Clearing two ring nodes from RST_N changed the plan, so the change was reviewed the same way by a reviewer
-who had only the specification, the plan and a description of the change. The reviewer confirmed by hand that
-the cleared state is unique from any starting state and carries one wavefront (it leaves from stage 1, which
-the note was corrected to say), that the clear holds its nodes below 0.12 V at the ceiling current, and that
-the release meets the decoder's reset sequence. The faults found are listed below.
+Clearing two ring nodes from RST_N changed the plan, so the change was reviewed the same way, with only the specification, the plan and a description of the
+change. The review worked the cleared state through from every starting state and found it unique with one
+wavefront (it leaves from stage 1, which the note was corrected to say). It also found that the clear holds
+its nodes below 0.12 V at the ceiling current, and that the release meets the decoder's reset sequence. The faults found are listed below.
 
 .. list-table::
    :header-rows: 1
