@@ -59,52 +59,11 @@ xreset6      clk6      gb0  vdd       vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0
 xreset7      clk7      gb0  vdd       vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, restores while G0 is high
 
 * flip-flops
-xg0 clk0 rst_n    g0 gb0 vdd vss filca_tff
-xg1 clk1 rst_n    g1 gb1 vdd vss filca_tff
+xg0 clk0 rst_n    g0 gb0 vdd vss g0_clkn g0_clkp g0_master_data g0_master_bar g0_master g0_slave_data filca_tff
+xg1 clk1 rst_n    g1 gb1 vdd vss g1_clkn g1_clkp g1_master_data g1_master_bar g1_master g1_slave_data filca_tff
 
 * Johnson end stage
-xg6 clk6 gb7 rst_n g6 gb6 vdd vss filca_dff
-xg7 clk7 g6  rst_n g7 gb7 vdd vss filca_dff
+xg6 clk6 gb7 rst_n g6 gb6 vdd vss g6_clkn g6_clkp g6_master_data g6_master_bar g6_master g6_slave_data filca_dff
+xg7 clk7 g6  rst_n g7 gb7 vdd vss g7_clkn g7_clkp g7_master_data g7_master_bar g7_master g7_slave_data filca_dff
 
-* wire loads
-cw_phib      phib      vss 1f   ; wire estimate
-cw_pulse     pulse     vss 2f   ; wire estimate
-cw_branch6_1 branch6_1 vss 0.5f ; wire estimate
-cw_branch7_1 branch7_1 vss 0.5f ; wire estimate
-cw_clk0      clk0      vss 1f   ; wire estimate
-cw_tail1     tail1     vss 1f   ; wire estimate
-cw_tail2     tail2     vss 1f   ; wire estimate
-cw_tail3     tail3     vss 1f   ; wire estimate
-cw_tail4     tail4     vss 1f   ; wire estimate
-cw_tail5     tail5     vss 1f   ; wire estimate
-cw_branch1_1 branch1_1 vss 0.5f ; wire estimate
-cw_branch1_2 branch1_2 vss 0.5f ; wire estimate
-cw_branch1_3 branch1_3 vss 0.5f ; wire estimate
-cw_branch1_4 branch1_4 vss 0.5f ; wire estimate
-cw_branch1_5 branch1_5 vss 0.5f ; wire estimate
-cw_branch2_1 branch2_1 vss 0.5f ; wire estimate
-cw_branch2_2 branch2_2 vss 0.5f ; wire estimate
-cw_branch2_3 branch2_3 vss 0.5f ; wire estimate
-cw_branch2_4 branch2_4 vss 0.5f ; wire estimate
-cw_branch3_1 branch3_1 vss 0.5f ; wire estimate
-cw_branch3_2 branch3_2 vss 0.5f ; wire estimate
-cw_branch3_3 branch3_3 vss 0.5f ; wire estimate
-cw_branch4_1 branch4_1 vss 0.5f ; wire estimate
-cw_branch4_2 branch4_2 vss 0.5f ; wire estimate
-cw_branch5_1 branch5_1 vss 0.5f ; wire estimate
-cw_clk1      clk1      vss 1f   ; wire estimate
-cw_clk2      clk2      vss 1f   ; wire estimate
-cw_clk3      clk3      vss 1f   ; wire estimate
-cw_clk4      clk4      vss 1f   ; wire estimate
-cw_clk5      clk5      vss 1f   ; wire estimate
-cw_clk6      clk6      vss 1f   ; wire estimate
-cw_clk7      clk7      vss 1f   ; wire estimate
-cw_g0        g0        vss 2f   ; wire estimate
-cw_gb0       gb0       vss 2f   ; wire estimate
-cw_g1        g1        vss 2f   ; wire estimate
-cw_gb1       gb1       vss 2f   ; wire estimate
-cw_g6        g6        vss 2f   ; wire estimate
-cw_gb6       gb6       vss 2f   ; wire estimate
-cw_g7        g7        vss 2f   ; wire estimate
-cw_gb7       gb7       vss 2f   ; wire estimate
 .ends filca_counter_front

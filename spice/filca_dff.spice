@@ -1,7 +1,9 @@
 * ============================================================================
 * filca_dff.spice           Static D flip-flop with reset
 * ============================================================================
-.subckt filca_dff clk d rst_n q qb vdd vss
+* The inner nets are ports so that the level above carries their wire loads
+* and a drawn parent keeps their names after extraction.
+.subckt filca_dff clk d rst_n q qb vdd vss clkn clkp master_data master_bar master slave_data
 
 * clock phases
 xclkn_n         clkn         clk         vss          vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, the only gate on a steering branch
@@ -36,13 +38,4 @@ xslave_inv_p    q            qb          vdd          vdd sky130_fd_pr__pfet_01v
 xslave_hold_n   q            clkp        slave_data   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum pass gate
 xslave_hold_p   q            clkn        slave_data   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum pass gate
 
-* wire loads
-cw_clkn        clkn        vss 0.5f ; wire estimate
-cw_clkp        clkp        vss 1f   ; wire estimate
-cw_master_data master_data vss 0.5f ; wire estimate
-cw_master_bar  master_bar  vss 0.5f ; wire estimate
-cw_master      master      vss 1f   ; wire estimate
-cw_slave_data  slave_data  vss 0.5f ; wire estimate
-cw_q           q           vss 1f   ; wire estimate
-cw_qb          qb          vss 1f   ; wire estimate
 .ends filca_dff
