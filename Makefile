@@ -8,16 +8,18 @@ BUILD     := build
 COSIM     := $(BUILD)/cosim
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL       := rtl/filca_decoder.sv rtl/filca_decoder_cosim.sv
+FRONT     := $(BUILD)/layout/filca_counter_front.gds
+KLAYOUT   ?= klayout
 
-.PHONY: all setup cosim demo test pytest signoff pending tables crossings sampler-offset clean
+.PHONY: all setup cosim layout picture demo test pytest signoff pending tables crossings sampler-offset clean
 
-all: cosim
+all: cosim layout
 
 # ----------------------------------------------------------------------------
 # Python packages
 # ----------------------------------------------------------------------------
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy gdstk
 
 # ----------------------------------------------------------------------------
 # Decoder for d_cosim
@@ -33,6 +35,18 @@ $(COSIM)/filca_decoder_cosim.so: $(RTL)
 	cd $(COSIM) && $(NGSPICE) $(VLNGGEN) -- -sv --top-module filca_decoder_cosim \
 	    filca_decoder_cosim.v filca_decoder.sv > vlnggen.log 2>&1 || (tail -30 vlnggen.log; exit 1)
 	test -f $@ || (tail -30 $(COSIM)/vlnggen.log; exit 1)
+
+# ----------------------------------------------------------------------------
+# Counter front layout
+# ----------------------------------------------------------------------------
+# The drawing reads the schematics, so a change to them redraws the front.
+layout: $(FRONT)
+
+$(FRONT): layout/draw_counter_front.py spice/filca_counter_front.spice spice/filca_tff.spice spice/filca_dff.spice
+	$(PYTHON) layout/draw_counter_front.py $@
+
+picture: $(FRONT)
+	$(KLAYOUT) -zz -r layout/picture.py -rd gds=$(FRONT) -rd png=doc/counter_front_layout.png
 
 # ----------------------------------------------------------------------------
 # Main job
@@ -52,7 +66,7 @@ test: setup cosim pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: cosim layout
 	@status=0; for config in $(CONFIGS); do \
 	    echo "=== signoff run $$config"; \
 	    signoff run $$config || status=1; \

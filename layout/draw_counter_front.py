@@ -26,7 +26,7 @@ END = 0.06              # diff enclosure of licon, contact side
 SLOT_N = 0.40           # met1 stubs, 0.26 wide
 SLOT_P = 0.63           # met3 stubs, 0.33 wide
 DIFF_SPACE = 0.27
-TRACK_PITCH = 0.44      # met2 tracks, 0.30 tall
+TRACK_PITCH = 0.44      # met2 tracks
 TRACK_END = 0.20
 SD_MIN = 0.29
 
@@ -75,6 +75,15 @@ def flatten(cells, name, prefix="", nets=None):
 class Drawing:
     def __init__(self):
         self.cell = gdstk.Cell(CELL)
+        self.pads = {}
+
+    def bridge_pads(self):
+        """Close the notches between neighbouring via pads on one track."""
+        for y, pads in self.pads.items():
+            pads.sort()
+            for (_, right), (left, _) in zip(pads, pads[1:]):
+                if 0 < left - right < 0.3:
+                    self.box(MET2, right - 0.01, y - 0.13, left + 0.01, y + 0.13)
 
     def box(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((x0, x1))
@@ -144,7 +153,7 @@ def blocks(devices):
     steering = [d for k in range(6) for d in front if d["name"] in (f"xsteer{k}_hit", f"xsteer{k}_pass")]
     branches = [d for d in front if re.match(r"x(equal|gate)", d["name"])]
     resets = [d for d in front if d["name"].startswith("xreset")]
-    return [by_prefix("xg0_"), by_prefix("xg1_"), buffers, steering + branches + resets,
+    return [by_prefix("xg0_"), buffers, by_prefix("xg1_")[::-1], steering + branches + resets,
             by_prefix("xg6_"), by_prefix("xg7_")]
 
 
@@ -182,9 +191,15 @@ def draw_device(drawing, device, edge, side):
             "d": (x1 - END - CONTACT / 2, near), "far": y_far}
 
 
+# Lines are drawn at minimum width between contact pads, to keep the
+# coupling between neighbouring stubs and tracks low.
 def stub_n(drawing, x, y_from, y_track):
-    drawing.box(MET1, x - 0.13, y_from - 0.145, x + 0.13, y_track + 0.16)
+    drawing.box(MET1, x - 0.115, y_from - 0.145, x + 0.115, y_from + 0.145)
+    drawing.box(MET1, x - 0.07, y_from, x + 0.07, y_track)
+    drawing.box(MET1, x - 0.13, y_track - 0.16, x + 0.13, y_track + 0.16)
     drawing.square(VIA, x, y_track, 0.15)
+    drawing.box(MET2, x - 0.16, y_track - 0.13, x + 0.16, y_track + 0.13)
+    drawing.pads.setdefault(y_track, []).append((x - 0.16, x + 0.16))
 
 
 def stub_p(drawing, x, y_from, y_track):
@@ -194,6 +209,8 @@ def stub_p(drawing, x, y_from, y_track):
     drawing.square(VIA2, x, y_from, 0.2)
     drawing.box(MET3, x - 0.165, y_track - 0.165, x + 0.165, y_from + 0.165)
     drawing.square(VIA2, x, y_track, 0.2)
+    drawing.box(MET2, x - 0.185, y_track - 0.15, x + 0.185, y_track + 0.15)
+    drawing.pads.setdefault(y_track, []).append((x - 0.185, x + 0.185))
 
 
 # ----------------------------------------------------------------------------
@@ -226,13 +243,13 @@ def assign_tracks(spans, fixed):
     assigned = {}
     for net in sorted(spans, key=lambda net: (net not in fixed, spans[net][0])):
         lo, hi = spans[net]
-        free = [k for k, end in enumerate(ends) if net not in fixed and lo > end + 0.14]
+        free = [k for k, end in enumerate(ends) if net not in fixed and lo > end + 0.3]
         if free:
             assigned[net] = free[0]
             ends[free[0]] = hi
         else:
             assigned[net] = len(ends)
-            ends.append(float("inf") if net in fixed else hi)
+            ends.append(hi + 1e3 if net in fixed else hi)
     return assigned, len(ends)
 
 
@@ -287,22 +304,33 @@ def draw(devices, ports, fault=None):
             spans[net] = [min(spans[net][0], px), max(spans[net][1], px)]
     for net, _, px, _ in pins:
         spans[net] = [min(spans[net][0], px), max(spans[net][1], px)]
+    sides = {}
+    for net, _, _, _ in pins:
+        sides[net, "n"] = sides.get((net, "n"), 0) + 1
+    for device in p_devices:
+        for terminal in device["terminals"]:
+            sides[device[terminal], "p"] = sides.get((device[terminal], "p"), 0) + 1
     tie = next(d for d in rows["p"] if d.get("tie"))
     tie_x = tie["x"] + SLOT_P / 2
     spans["vdd"] = [min(spans["vdd"][0], tie_x), max(spans["vdd"][1], tie_x)]
 
-    # Every clk branch runs on its own track over the same span, so the
-    # branches carry equal wire and the equalising NMOS set the delays.
+    # Every clk branch runs on its own track of the longest branch's length,
+    # so the branches carry equal wire and the equalising NMOS set the delays.
     clocks = [f"clk{k}" for k in range(1, 8)]
-    lo = min(spans[c][0] for c in clocks)
-    hi = max(spans[c][1] for c in clocks)
+    longest = max(spans[c][1] - spans[c][0] for c in clocks)
     for c in clocks:
-        spans[c] = [lo, hi]
+        spans[c][1] = spans[c][0] + longest
     spans = {net: [a - TRACK_END, b + TRACK_END] for net, (a, b) in spans.items()}
-    assigned, count = assign_tracks(spans, set(clocks))
+
+    # Nets reached mostly from the PMOS row take the upper tracks, so stubs stay short.
+    upper = {net for net in spans if sides.get((net, "p"), 0) > sides.get((net, "n"), 0)}
+    lower_tracks, lower = assign_tracks({n: v for n, v in spans.items() if n not in upper}, set(clocks))
+    upper_tracks, count_upper = assign_tracks({n: v for n, v in spans.items() if n in upper}, set(clocks))
+    count = lower + count_upper
+    assigned = {**lower_tracks, **{net: count - 1 - k for net, k in upper_tracks.items()}}
     track_y = {net: 0.9 + TRACK_PITCH * index for net, index in assigned.items()}
     for net, (a, b) in spans.items():
-        drawing.box(MET2, a, track_y[net] - 0.15, b, track_y[net] + 0.15)
+        drawing.box(MET2, a, track_y[net] - 0.07, b, track_y[net] + 0.07)
         if net in ports:
             drawing.label(MET2, a + 0.1, track_y[net], net)
 
@@ -340,6 +368,9 @@ def draw(devices, ports, fault=None):
             drawing.box(LI, x - 0.085, edge - side * device["w"] / 2, x + 0.085, y_rail)
 
     # VDD reaches its channel track through the tie
+    drawing.box(MET2, tie_x - 0.185, track_y["vdd"] - 0.15, tie_x + 0.185, track_y["vdd"] + 0.15)
+    drawing.pads.setdefault(track_y["vdd"], []).append((tie_x - 0.185, tie_x + 0.185))
+    drawing.bridge_pads()
     drawing.box(MET3, tie_x - 0.165, track_y["vdd"] - 0.165, tie_x + 0.165, vdd_y + 0.165)
     drawing.square(VIA2, tie_x, track_y["vdd"], 0.2)
     drawing.square(VIA, tie_x, vdd_y, 0.15)
