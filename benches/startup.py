@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from filca import raw, startup  # noqa: E402
+from filca import nodes, raw, startup  # noqa: E402
 from filca.deck import run as deck_run  # noqa: E402
 from filca.ramp import crossings  # noqa: E402
 
@@ -21,12 +21,6 @@ PERIODS_AFTER_RELEASE = 12
 PERIODS_FREE = 2
 RESET_WIDTH = 1e-6
 RAMP_TIME = 1e-6
-
-FLIP_FLOPS = {
-    "g0": "xcount.xfront.xg0", "g1": "xcount.xfront.xg1",
-    "g2": "xcount.xg2", "g3": "xcount.xg3", "g4": "xcount.xg4", "g5": "xcount.xg5",
-    "g6": "xcount.xfront.xg6", "g7": "xcount.xfront.xg7",
-}
 
 DECK = """Filca start-up case {name}
 .include {header}
@@ -101,12 +95,9 @@ def equal_initial(high, imbalance):
 def counter_initial(rng, vdd):
     """.ic lines for master and slave of every flip-flop, drawn independently."""
     lines = []
-    for path in FLIP_FLOPS.values():
+    for bit in nodes.BITS:
         master, slave = rng.integers(0, 2, 2)
-        lines.append(
-            f".ic v({path}.master)={master * vdd} v({path}.master_bar)={(1 - master) * vdd}"
-            f" v({path}.q)={slave * vdd} v({path}.qb)={(1 - slave) * vdd}"
-        )
+        lines.append(nodes.seed(bit, master, slave, vdd))
     return lines
 
 

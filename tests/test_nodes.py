@@ -1,0 +1,68 @@
+# ============================================================================
+# test_nodes.py             Counter seed nodes against the netlists
+# ============================================================================
+import re
+from pathlib import Path
+
+import pytest
+
+from filca import deck, nodes
+
+ROOT = Path(__file__).resolve().parent.parent
+EXTRACTED = ROOT / "build" / "extracted" / "filca_counter_front.spice"
+
+
+def nets(path, cell):
+    """Ports and nets named on the device and instance lines of one subcircuit."""
+    text = Path(path).read_text().lower().replace("\n+", " ")
+    body = re.search(rf"^\.subckt {cell} (.*?)^\.ends", text, re.M | re.S).group(1)
+    found = set()
+    for line in body.splitlines():
+        words = line.split(";")[0].split()
+        if words and words[0][0] in "xmc":
+            found.update(w for w in words[1:] if "=" not in w)
+    return found
+
+
+def local(name, level):
+    assert name.startswith(level + "."), name
+    return name[len(level) + 1:]
+
+
+@pytest.mark.parametrize("bit", nodes.BITS)
+def test_seed_nodes_are_counter_nets(bit):
+    node = nodes.flip_flop(bit)
+    if bit in nodes.FRONT_BITS:
+        inner = nets(ROOT / "spice" / "filca_counter_front.spice", "filca_counter_front")
+        level = "xcount.xfront"
+    else:
+        inner = nets(ROOT / "spice" / "filca_counter.spice", "filca_counter")
+        level = "xcount"
+    assert local(node["master"], level) in inner
+    assert local(node["master_bar"], level) in inner
+    ports = Path(ROOT / "spice" / "filca_counter.spice").read_text().split("\n")[3].split()[2:]
+    assert node["q"] in ports and node["qb"] in ports
+
+
+@pytest.mark.skipif(not EXTRACTED.exists(), reason="the front has not been extracted (signoff extract)")
+@pytest.mark.parametrize("bit", nodes.FRONT_BITS)
+def test_seed_nodes_survive_extraction(bit):
+    inner = nets(EXTRACTED, "filca_counter_front")
+    node = nodes.flip_flop(bit)
+    assert local(node["master"], "xcount.xfront") in inner
+    assert local(node["master_bar"], "xcount.xfront") in inner
+
+
+def test_seed_line():
+    line = nodes.seed(6, 1, 0, 1.8)
+    assert line == ".ic v(xcount.xfront.g6_master)=1.8 v(xcount.xfront.g6_master_bar)=0.0 v(g6)=0.0 v(gb6)=1.8"
+    with pytest.raises(ValueError):
+        nodes.flip_flop(8)
+
+
+def test_missing_seed_is_found():
+    log = ("Warning : IC on non-existent node - xcount.xfront.xg0.q, ignored\n"
+           "   Please check line .ic v(xcount.xfront.xg0.q)=0\n"
+           "Warning : IC on non-existent node - xcount.xg2.qb, ignored\n")
+    assert deck.missing_seeds(log) == ["xcount.xfront.xg0.q", "xcount.xg2.qb"]
+    assert deck.missing_seeds("Circuit: Filca start-up case\n") == []
