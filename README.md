@@ -82,6 +82,13 @@ Two commands do all the set-up on a fresh machine of this kind (ngspice, Verilat
 | `make demo` | installs the Python packages, builds the decoder for d_cosim, and converts the eight-sample full-range ramp at tt with the whole circuit on transistors (`signoff sim signoff/filca.toml ramp --corner tt`), printing the codes, the ring's own phase advance and the coarse-error count |
 | `make test` | installs the Python packages, builds everything from source, runs the pytest suite, runs `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
+The counter front is drawn by a script. Its targets are listed below.
+
+| Command | What it does |
+|---|---|
+| `make layout` | draws the counter front from its schematic into build/layout/filca_counter_front.gds |
+| `make picture` | renders that layout into doc/counter_front_layout.png with KLayout |
+
 CI runs `bash .ci/run`, which calls `make test`.
 
 ## 5. Sign-off
@@ -102,6 +109,7 @@ The sources are arranged as listed below.
 | benches/ | ngspice decks, command benches and post scripts |
 | filca/ | measurement code used by the post scripts |
 | rtl/ | the decoder and its d_cosim wrapper |
-| signoff/ | the configuration, the locked limits and the pending list |
+| layout/ | the gdstk script that draws the counter front, and its picture script |
+| signoff/ | the configurations (filca.toml, and counter_front.toml for the drawn front), the locked limits and the pending list |
 | doc/ | the review table and the design notes |
 | tests/ | pytest suite |
