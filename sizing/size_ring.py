@@ -21,10 +21,18 @@ LATCH_PW, LATCH_PL = 0.42, 1.0  # weak, so three wavefronts are not held
 CLEAR_W, CLEAR_L = 0.42, 0.15   # minimum; the pull-up it fights is starved
 
 # level shifter
-INPUT_W, INPUT_L = 2.0, 0.15    # must win at the lowest rail
+# The pair contests half a mirror unit at the lowest rail, so it wins there
+# with margin, and the feeds add two units only after the latch has flipped.
+LOAD_UNIT_W, LOAD_UNIT_L = 6.0, 1.0     # one pbias mirror unit, as in filca_vtoi
+STARVE_FRACTION = 0.5
+FEED_UNITS = 2
+INPUT_W, INPUT_L = 2.5, 0.15            # dummies match it
 LOAD_W, LOAD_L = 1.0, 0.35
-STARVE_W, STARVE_L = 6.0, 1.0   # one mirror unit, below what the inputs sink
-
+BOOST_W, BOOST_L = 0.84, 0.15
+SCHMITT_PW, SCHMITT_NW = 0.84, 0.42     # half the old Schmitt, on outb
+FEEDBACK_PW, FEEDBACK_PL = 1.68, 0.15
+FEEDBACK_NW, FEEDBACK_NL = 0.42, 0.3
+DRIVER_PW, DRIVER_NW = 0.84, 0.42       # the old output inverter
 
 def ring_frequency(corner, current):
     """Ring frequency (Hz) at a rail current (A), interpolated from the ring sweep."""
@@ -54,18 +62,29 @@ def sizes():
         "xina": {"w": INPUT_W, "l": INPUT_L, "model": NLVT},
         "xinb": {"w": INPUT_W, "l": INPUT_L, "model": NLVT},
     }
+    starve = {"w": STARVE_FRACTION * LOAD_UNIT_W, "l": LOAD_UNIT_L, "model": PLVT}
+    feed = {"w": FEED_UNITS * LOAD_UNIT_W, "l": LOAD_UNIT_L, "model": PLVT}
+    boost = {"w": BOOST_W, "l": BOOST_L, "model": PFET}
     shifter = dict(pair)
     shifter.update({
-        "xstarvea": {"w": STARVE_W, "l": STARVE_L, "model": PLVT},
-        "xstarveb": {"w": STARVE_W, "l": STARVE_L, "model": PLVT},
-        "xloada":  {"w": LOAD_W, "l": LOAD_L, "model": PLVT},
-        "xloadb":  {"w": LOAD_W, "l": LOAD_L, "model": PLVT},
-        "xoutp1":  {"w": 2 * 0.84, "l": 0.15, "model": PFET},
-        "xoutp2":  {"w": 2 * 0.84, "l": 0.15, "model": PFET},
-        "xfbp":    {"w": 0.42, "l": 0.15, "model": PFET},
-        "xoutn1":  {"w": 2 * 0.42, "l": 0.15, "model": NFET},
-        "xoutn2":  {"w": 2 * 0.42, "l": 0.15, "model": NFET},
-        "xfbn":    {"w": 0.42, "l": 0.15, "model": NFET},
+        "xstarvea": dict(starve),
+        "xstarveb": dict(starve),
+        "xloada":   {"w": LOAD_W, "l": LOAD_L, "model": PLVT},
+        "xloadb":   {"w": LOAD_W, "l": LOAD_L, "model": PLVT},
+        "xfeeda":   dict(feed),
+        "xfeedb":   dict(feed),
+        "xboosta1": dict(boost),
+        "xboosta2": dict(boost),
+        "xboostb1": dict(boost),
+        "xboostb2": dict(boost),
+        "xoutp1":   {"w": SCHMITT_PW, "l": 0.15, "model": PFET},
+        "xoutp2":   {"w": SCHMITT_PW, "l": 0.15, "model": PFET},
+        "xfbp":     {"w": FEEDBACK_PW, "l": FEEDBACK_PL, "model": PFET},
+        "xoutn1":   {"w": SCHMITT_NW, "l": 0.15, "model": NFET},
+        "xoutn2":   {"w": SCHMITT_NW, "l": 0.15, "model": NFET},
+        "xfbn":     {"w": FEEDBACK_NW, "l": FEEDBACK_NL, "model": NFET},
+        "xdrivep":  {"w": DRIVER_PW, "l": 0.15, "model": PFET},
+        "xdriven":  {"w": DRIVER_NW, "l": 0.15, "model": NFET},
     })
     return {
         "filca_ring_stage": stage,

@@ -4,34 +4,56 @@
 .subckt filca_level_shifter inp inn phi pbias vdd vss
 
 * input pair
-xina      outa   inp    vss    vss    sky130_fd_pr__nfet_01v8_lvt  w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   ; lvt, wins at the lowest ring rail
-xinb      outb   inn    vss    vss    sky130_fd_pr__nfet_01v8_lvt  w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   ; lvt, wins at the lowest ring rail
+xina      outa   inp    vss    vss    sky130_fd_pr__nfet_01v8_lvt   w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   ; lvt, beats half a unit at the lowest rail
+xinb      outb   inn    vss    vss    sky130_fd_pr__nfet_01v8_lvt   w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   ; lvt, beats half a unit at the lowest rail
 
 * starved cross-coupled loads
 * Each load has its own source, so the winning side pulls up from the rail
-* while the losing side's source collapses.
-xstarvea  taila  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=6     l=1    ad=1.74   as=1.74   pd=12.58  ps=12.58  ; one mirror unit, follows the ring current
-xstarveb  tailb  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=6     l=1    ad=1.74   as=1.74   pd=12.58  ps=12.58  ; one mirror unit, follows the ring current
-xloada    outa   outb   taila  vdd    sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.35 ad=0.29   as=0.29   pd=2.58   ps=2.58   ; lvt, regenerates
-xloadb    outb   outa   tailb  vdd    sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.35 ad=0.29   as=0.29   pd=2.58   ps=2.58   ; lvt, regenerates
+* while the losing side's source collapses. Half a unit keeps the contest at
+* 0.45 V in winnable at every corner.
+xstarvea  taila  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt   w=3     l=1    ad=0.87   as=0.87   pd=6.58   ps=6.58   ; half a mirror unit
+xstarveb  tailb  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt   w=3     l=1    ad=0.87   as=0.87   pd=6.58   ps=6.58   ; half a mirror unit
+xloada    outa   outb   taila  vdd    sky130_fd_pr__pfet_01v8_lvt   w=1     l=0.35 ad=0.29   as=0.29   pd=2.58   ps=2.58   ; lvt, regenerates
+xloadb    outb   outa   tailb  vdd    sky130_fd_pr__pfet_01v8_lvt   w=1     l=0.35 ad=0.29   as=0.29   pd=2.58   ps=2.58   ; lvt, regenerates
 
-* output Schmitt trigger
-* At the lowest ring current outa moves slowly, and the counter's own input
-* inverters kicked a plain inverter's output back across their threshold, so
-* one PHI edge clocked the steering network twice. The hysteresis holds PHI.
-xoutp1    ptop   outa   vdd    vdd    sky130_fd_pr__pfet_01v8      w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   ; stacked, twice the old inverter
-xoutp2    phi    outa   ptop   vdd    sky130_fd_pr__pfet_01v8      w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   ; stacked, twice the old inverter
-xfbp      ptop   phi    vss    vdd    sky130_fd_pr__pfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; minimum, sets the falling threshold
-xoutn1    nbot   outa   vss    vss    sky130_fd_pr__nfet_01v8      w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   ; stacked, twice the old inverter
-xoutn2    phi    outa   nbot   vss    sky130_fd_pr__nfet_01v8      w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   ; stacked, twice the old inverter
-xfbn      nbot   phi    vdd    vss    sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; minimum, sets the rising threshold
+* starved boost
+* Each rising side gets two more mirror units once the other side has fallen,
+* until PHI follows. In either settled state one device of each boost is off,
+* so the contest at the lowest rail is against the half unit alone. The feeds
+* are on pbias, not vdd, because a boost from vdd glitched PHI at ff_hot.
+xfeeda    feeda  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt   w=12    l=1    ad=3.48   as=3.48   pd=24.58  ps=24.58  ; two mirror units
+xfeedb    feedb  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt   w=12    l=1    ad=3.48   as=3.48   pd=24.58  ps=24.58  ; two mirror units
+xboosta1  boosta outb   feeda  vdd    sky130_fd_pr__pfet_01v8       w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   ; on once outb has fallen
+xboosta2  outa   phib   boosta vdd    sky130_fd_pr__pfet_01v8       w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   ; off once PHI has fallen
+xboostb1  boostb outa   feedb  vdd    sky130_fd_pr__pfet_01v8       w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   ; on once outa has fallen
+xboostb2  outb   phi    boostb vdd    sky130_fd_pr__pfet_01v8       w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   ; off once PHI has risen
+
+* output Schmitt trigger on outb
+* outa drives only the load and boost gates, so it flips the latch sooner.
+* The hysteresis holds PHI against the counter's kickback (see the note on
+* the double PHI edge).
+xoutp1    ptop   outb   vdd    vdd    sky130_fd_pr__pfet_01v8       w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   ; half the old stack
+xoutp2    phib   outb   ptop   vdd    sky130_fd_pr__pfet_01v8       w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   ; half the old stack
+xfbp      ptop   phib   vss    vdd    sky130_fd_pr__pfet_01v8       w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   ; wide, keeps the falling threshold low
+xoutn1    nbot   outb   vss    vss    sky130_fd_pr__nfet_01v8       w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; half the old stack
+xoutn2    phib   outb   nbot   vss    sky130_fd_pr__nfet_01v8       w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; half the old stack
+xfbn      nbot   phib   vdd    vss    sky130_fd_pr__nfet_01v8       w=0.42  l=0.3  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; long, sets the rising threshold
+
+* output driver
+xdrivep   phi    phib   vdd    vdd    sky130_fd_pr__pfet_01v8       w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   ; old output inverter, restores polarity
+xdriven   phi    phib   vss    vss    sky130_fd_pr__nfet_01v8       w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; old output inverter
 
 * wire loads
-cw_taila taila vss 1f  ; wire estimate
-cw_tailb tailb vss 1f  ; wire estimate
-cw_outa  outa  vss 1f  ; wire estimate
-cw_outb  outb  vss 1f  ; wire estimate
-cw_ptop  ptop  vss 0.5f ; wire estimate
-cw_nbot  nbot  vss 0.5f ; wire estimate
-cw_phi   phi   vss 2f  ; wire estimate
+cw_taila  taila  vss 1f   ; wire estimate
+cw_tailb  tailb  vss 1f   ; wire estimate
+cw_outa   outa   vss 1f   ; wire estimate
+cw_outb   outb   vss 1f   ; wire estimate
+cw_feeda  feeda  vss 0.5f ; wire estimate
+cw_feedb  feedb  vss 0.5f ; wire estimate
+cw_boosta boosta vss 0.5f ; wire estimate
+cw_boostb boostb vss 0.5f ; wire estimate
+cw_ptop   ptop   vss 0.5f ; wire estimate
+cw_nbot   nbot   vss 0.5f ; wire estimate
+cw_phib   phib   vss 1f   ; wire estimate
+cw_phi    phi    vss 2f   ; wire estimate
 .ends filca_level_shifter
