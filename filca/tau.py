@@ -1,6 +1,8 @@
 # ============================================================================
 # tau.py                    Counter delay at every reference edge
 # ============================================================================
+import csv
+
 import numpy as np
 
 from filca.ramp import crossings
@@ -48,3 +50,38 @@ def window_errors(taus, half_periods, aperture, skew):
         raise ValueError("delays and half periods must be equal, non-empty arrays")
     inside = (taus > aperture) & (taus < half_periods - aperture - skew)
     return int(np.count_nonzero(~inside))
+
+
+def node_capacitance(table, rail):
+    """Ring node capacitance (F) at a rail voltage, from a ring sweep table.
+
+    A rail current I at frequency f charges all sixteen nodes once a period,
+    so each node carries C = I / (16 f VR). Rails beyond the table take its
+    end rows.
+    """
+    with open(table) as handle:
+        rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
+    if len(rows) < 2:
+        raise ValueError(f"{table}: fewer than two rows")
+    rails = np.array([float(r["vr_v"]) for r in rows])
+    loads = np.array([float(r["itop_ua"]) * 1e-6 / (16 * float(r["f_mhz"]) * 1e6 * float(r["vr_v"])) for r in rows])
+    order = np.argsort(rails)
+    return float(np.interp(rail, rails[order], loads[order]))
+
+
+def stage_resistance(capacitance, frequency):
+    """Output resistance (ohm) of a ring stage whose node switches at a ring frequency.
+
+    A stage delay of 1 / (16 f) is ln 2 R C.
+    """
+    if capacitance <= 0 or frequency <= 0:
+        raise ValueError("capacitance and frequency must be positive")
+    return 1.0 / (16 * frequency * np.log(2) * capacitance)
+
+
+def gray_bit(count):
+    """Bit of the 8-bit Gray code that changes on the step to count, wrap included."""
+    def code(n):
+        n %= 256
+        return n ^ (n >> 1)
+    return (code(count - 1) ^ code(count)).bit_length() - 1

@@ -13,8 +13,8 @@ xinb      outb   inn    vss    vss    sky130_fd_pr__nfet_01v8_lvt   w=2.5   l=0.
 * 0.45 V in winnable at every corner.
 xstarvea  taila  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt   w=3     l=1    ad=0.87   as=0.87   pd=6.58   ps=6.58   ; half a mirror unit
 xstarveb  tailb  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt   w=3     l=1    ad=0.87   as=0.87   pd=6.58   ps=6.58   ; half a mirror unit
-xloada    outa   outb   taila  vdd    sky130_fd_pr__pfet_01v8_lvt   w=1     l=0.35 ad=0.29   as=0.29   pd=2.58   ps=2.58   ; lvt, regenerates
-xloadb    outb   outa   tailb  vdd    sky130_fd_pr__pfet_01v8_lvt   w=1     l=0.35 ad=0.29   as=0.29   pd=2.58   ps=2.58   ; lvt, regenerates
+xloada    outa   outb   taila  vdd    sky130_fd_pr__pfet_01v8_lvt   w=0.42  l=0.35 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; lvt, narrow, light gate on the other side
+xloadb    outb   outa   tailb  vdd    sky130_fd_pr__pfet_01v8_lvt   w=0.42  l=0.35 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; lvt, narrow, light gate on the other side
 
 * starved boost
 * Each rising side gets two more mirror units once the other side has fallen,

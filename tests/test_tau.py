@@ -69,3 +69,21 @@ def test_an_absorbed_first_edge_is_skipped():
     assert np.isnan(taus[0])
     _, halves, taus, _ = tau.counter_delays(time, reference, bits, 0.9, 1e-9, skip=1)
     assert not np.isnan(taus[0])
+
+
+def test_stage_resistance_matches_the_ring_delay(tmp_path):
+    table = tmp_path / "ring.csv"
+    table.write_text("# test\nitop_ua,f_mhz,vr_v\n16,48,0.8\n32,80,0.9\n")
+    capacitance = tau.node_capacitance(table, 0.8)
+    assert capacitance == pytest.approx(16e-6 / (16 * 48e6 * 0.8))
+    assert tau.node_capacitance(table, 1.2) == pytest.approx(32e-6 / (16 * 80e6 * 0.9))
+    resistance = tau.stage_resistance(capacitance, 48e6)
+    assert np.log(2) * resistance * capacitance == pytest.approx(1 / (16 * 48e6))
+    with pytest.raises(ValueError):
+        tau.stage_resistance(capacitance, 0)
+
+
+@pytest.mark.parametrize("count,bit", [(1, 0), (2, 1), (4, 2), (63, 0), (64, 6), (96, 5), (128, 7),
+                                       (192, 6), (256, 7), (257, 0)])
+def test_gray_bit_follows_the_sequence(count, bit):
+    assert tau.gray_bit(count) == bit
