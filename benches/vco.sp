@@ -2,6 +2,7 @@ vco: V-to-I, ring, level shifter and sampler loads
 * ============================================================================
 * vco.sp                    Ring frequency against input voltage
 * ============================================================================
+* Written by benches/vco_deck.py, settling 12 and counting 16 periods.
 .include "spice/filca_ring.spice"
 
 * supplies and reference
@@ -41,116 +42,206 @@ xsampler7 p7 n7 vdd q7 qb7 vdd 0 filca_sampler
 .control
 set num_threads=1
 save phi vdd
+set settle = 12
+set counted = 16
+set last = 17
+
 * Each input gets its own run and its own measure names, so a failed measure
-* stops the run instead of leaving a stale value behind.
+* stops the run instead of leaving a stale value behind. Vectors die with
+* their run, so the period is carried in a variable. A short probe gives
+* the period at the lowest input. Every later input runs with the period of
+* the one below it, which is longer while f rises.
+alter vsrc dc = 0.5
+tran 2n 1.6u 0 2n
+let half = 0.5 * v(vdd)[0]
+meas tran ta_probe when v(phi)=$&half rise=2 td=400n
+meas tran tb_probe when v(phi)=$&half rise=3 td=400n
+let period = tb_probe - ta_probe
+set period = $&period
 
 * input 0.5 V
 alter vsrc dc = 0.5
-tran 4167p 3600n
+let tdelay = $settle * $period
+let tstop = tdelay + 1.5 * ($counted + 2) * $period
+let tmax = $period / 150
+tran $&tmax $&tstop 0 $&tmax
 let half = 0.5 * v(vdd)[0]
-meas tran ta_min when v(phi)=$&half rise=2 td=100n
-meas tran tb_min when v(phi)=$&half rise=6 td=100n
-let f_min = 4 / (tb_min - ta_min) / 1e6
+let tdelay = $settle * $period
+meas tran ta_min when v(phi)=$&half rise=1 td=$&tdelay
+meas tran tb_min when v(phi)=$&half rise=$last td=$&tdelay
+let period = (tb_min - ta_min) / $counted
+let f_min = 1 / period / 1e6
 echo f_min_mhz = $&f_min
+set period = $&period
+
+* f at least doubles from 0.5 to 0.65 V at every corner
+let period = 0.5 * $period
+set period = $&period
 
 * input 0.65 V
 alter vsrc dc = 0.65
-tran 694p 683n
+let tdelay = $settle * $period
+let tstop = tdelay + 1.5 * ($counted + 2) * $period
+let tmax = $period / 150
+tran $&tmax $&tstop 0 $&tmax
 let half = 0.5 * v(vdd)[0]
-meas tran ta_w0 when v(phi)=$&half rise=2 td=100n
-meas tran tb_w0 when v(phi)=$&half rise=6 td=100n
-let f_w0 = 4 / (tb_w0 - ta_w0) / 1e6
+let tdelay = $settle * $period
+meas tran ta_w0 when v(phi)=$&half rise=1 td=$&tdelay
+meas tran tb_w0 when v(phi)=$&half rise=$last td=$&tdelay
+let period = (tb_w0 - ta_w0) / $counted
+let f_w0 = 1 / period / 1e6
 echo f_w0_mhz = $&f_w0
+set period = $&period
 
 * input 0.6875 V
 alter vsrc dc = 0.6875
-tran 563p 573n
+let tdelay = $settle * $period
+let tstop = tdelay + 1.5 * ($counted + 2) * $period
+let tmax = $period / 150
+tran $&tmax $&tstop 0 $&tmax
 let half = 0.5 * v(vdd)[0]
-meas tran ta_w1 when v(phi)=$&half rise=2 td=100n
-meas tran tb_w1 when v(phi)=$&half rise=6 td=100n
-let f_w1 = 4 / (tb_w1 - ta_w1) / 1e6
+let tdelay = $settle * $period
+meas tran ta_w1 when v(phi)=$&half rise=1 td=$&tdelay
+meas tran tb_w1 when v(phi)=$&half rise=$last td=$&tdelay
+let period = (tb_w1 - ta_w1) / $counted
+let f_w1 = 1 / period / 1e6
 echo f_w1_mhz = $&f_w1
+set period = $&period
 
 * input 0.725 V
 alter vsrc dc = 0.725
-tran 473p 497n
+let tdelay = $settle * $period
+let tstop = tdelay + 1.5 * ($counted + 2) * $period
+let tmax = $period / 150
+tran $&tmax $&tstop 0 $&tmax
 let half = 0.5 * v(vdd)[0]
-meas tran ta_w2 when v(phi)=$&half rise=2 td=100n
-meas tran tb_w2 when v(phi)=$&half rise=6 td=100n
-let f_w2 = 4 / (tb_w2 - ta_w2) / 1e6
+let tdelay = $settle * $period
+meas tran ta_w2 when v(phi)=$&half rise=1 td=$&tdelay
+meas tran tb_w2 when v(phi)=$&half rise=$last td=$&tdelay
+let period = (tb_w2 - ta_w2) / $counted
+let f_w2 = 1 / period / 1e6
 echo f_w2_mhz = $&f_w2
+set period = $&period
 
 * input 0.7625 V
 alter vsrc dc = 0.7625
-tran 408p 443n
+let tdelay = $settle * $period
+let tstop = tdelay + 1.5 * ($counted + 2) * $period
+let tmax = $period / 150
+tran $&tmax $&tstop 0 $&tmax
 let half = 0.5 * v(vdd)[0]
-meas tran ta_w3 when v(phi)=$&half rise=2 td=100n
-meas tran tb_w3 when v(phi)=$&half rise=6 td=100n
-let f_w3 = 4 / (tb_w3 - ta_w3) / 1e6
+let tdelay = $settle * $period
+meas tran ta_w3 when v(phi)=$&half rise=1 td=$&tdelay
+meas tran tb_w3 when v(phi)=$&half rise=$last td=$&tdelay
+let period = (tb_w3 - ta_w3) / $counted
+let f_w3 = 1 / period / 1e6
 echo f_w3_mhz = $&f_w3
+set period = $&period
 
 * input 0.8 V
 alter vsrc dc = 0.8
-tran 358p 401n
+let tdelay = $settle * $period
+let tstop = tdelay + 1.5 * ($counted + 2) * $period
+let tmax = $period / 150
+tran $&tmax $&tstop 0 $&tmax
 let half = 0.5 * v(vdd)[0]
-meas tran ta_w4 when v(phi)=$&half rise=2 td=100n
-meas tran tb_w4 when v(phi)=$&half rise=6 td=100n
-let f_w4 = 4 / (tb_w4 - ta_w4) / 1e6
+let tdelay = $settle * $period
+meas tran ta_w4 when v(phi)=$&half rise=1 td=$&tdelay
+meas tran tb_w4 when v(phi)=$&half rise=$last td=$&tdelay
+let period = (tb_w4 - ta_w4) / $counted
+let f_w4 = 1 / period / 1e6
 echo f_w4_mhz = $&f_w4
+set period = $&period
 
 * input 0.8375 V
 alter vsrc dc = 0.8375
-tran 320p 369n
+let tdelay = $settle * $period
+let tstop = tdelay + 1.5 * ($counted + 2) * $period
+let tmax = $period / 150
+tran $&tmax $&tstop 0 $&tmax
 let half = 0.5 * v(vdd)[0]
-meas tran ta_w5 when v(phi)=$&half rise=2 td=100n
-meas tran tb_w5 when v(phi)=$&half rise=6 td=100n
-let f_w5 = 4 / (tb_w5 - ta_w5) / 1e6
+let tdelay = $settle * $period
+meas tran ta_w5 when v(phi)=$&half rise=1 td=$&tdelay
+meas tran tb_w5 when v(phi)=$&half rise=$last td=$&tdelay
+let period = (tb_w5 - ta_w5) / $counted
+let f_w5 = 1 / period / 1e6
 echo f_w5_mhz = $&f_w5
+set period = $&period
 
 * input 0.875 V
 alter vsrc dc = 0.875
-tran 289p 342n
+let tdelay = $settle * $period
+let tstop = tdelay + 1.5 * ($counted + 2) * $period
+let tmax = $period / 150
+tran $&tmax $&tstop 0 $&tmax
 let half = 0.5 * v(vdd)[0]
-meas tran ta_w6 when v(phi)=$&half rise=2 td=100n
-meas tran tb_w6 when v(phi)=$&half rise=6 td=100n
-let f_w6 = 4 / (tb_w6 - ta_w6) / 1e6
+let tdelay = $settle * $period
+meas tran ta_w6 when v(phi)=$&half rise=1 td=$&tdelay
+meas tran tb_w6 when v(phi)=$&half rise=$last td=$&tdelay
+let period = (tb_w6 - ta_w6) / $counted
+let f_w6 = 1 / period / 1e6
 echo f_w6_mhz = $&f_w6
+set period = $&period
 
 * input 0.9125 V
 alter vsrc dc = 0.9125
-tran 263p 321n
+let tdelay = $settle * $period
+let tstop = tdelay + 1.5 * ($counted + 2) * $period
+let tmax = $period / 150
+tran $&tmax $&tstop 0 $&tmax
 let half = 0.5 * v(vdd)[0]
-meas tran ta_w7 when v(phi)=$&half rise=2 td=100n
-meas tran tb_w7 when v(phi)=$&half rise=6 td=100n
-let f_w7 = 4 / (tb_w7 - ta_w7) / 1e6
+let tdelay = $settle * $period
+meas tran ta_w7 when v(phi)=$&half rise=1 td=$&tdelay
+meas tran tb_w7 when v(phi)=$&half rise=$last td=$&tdelay
+let period = (tb_w7 - ta_w7) / $counted
+let f_w7 = 1 / period / 1e6
 echo f_w7_mhz = $&f_w7
+set period = $&period
 
 * input 0.95 V
 alter vsrc dc = 0.95
-tran 242p 303n
+let tdelay = $settle * $period
+let tstop = tdelay + 1.5 * ($counted + 2) * $period
+let tmax = $period / 150
+tran $&tmax $&tstop 0 $&tmax
 let half = 0.5 * v(vdd)[0]
-meas tran ta_w8 when v(phi)=$&half rise=2 td=100n
-meas tran tb_w8 when v(phi)=$&half rise=6 td=100n
-let f_w8 = 4 / (tb_w8 - ta_w8) / 1e6
+let tdelay = $settle * $period
+meas tran ta_w8 when v(phi)=$&half rise=1 td=$&tdelay
+meas tran tb_w8 when v(phi)=$&half rise=$last td=$&tdelay
+let period = (tb_w8 - ta_w8) / $counted
+let f_w8 = 1 / period / 1e6
 echo f_w8_mhz = $&f_w8
+set period = $&period
 
 * input 1.1 V
 alter vsrc dc = 1.1
-tran 182p 253n
+let tdelay = $settle * $period
+let tstop = tdelay + 1.5 * ($counted + 2) * $period
+let tmax = $period / 150
+tran $&tmax $&tstop 0 $&tmax
 let half = 0.5 * v(vdd)[0]
-meas tran ta_max when v(phi)=$&half rise=2 td=100n
-meas tran tb_max when v(phi)=$&half rise=6 td=100n
-let f_max = 4 / (tb_max - ta_max) / 1e6
+let tdelay = $settle * $period
+meas tran ta_max when v(phi)=$&half rise=1 td=$&tdelay
+meas tran tb_max when v(phi)=$&half rise=$last td=$&tdelay
+let period = (tb_max - ta_max) / $counted
+let f_max = 1 / period / 1e6
 echo f_max_mhz = $&f_max
+set period = $&period
 
 * input at the supply
 let vinput = v(vdd)[0]
 alter vsrc dc = $&vinput
-tran 167p 240n
+let tdelay = $settle * $period
+let tstop = tdelay + 1.5 * ($counted + 2) * $period
+let tmax = $period / 150
+tran $&tmax $&tstop 0 $&tmax
 let half = 0.5 * v(vdd)[0]
-meas tran ta_vdd when v(phi)=$&half rise=2 td=100n
-meas tran tb_vdd when v(phi)=$&half rise=6 td=100n
-let f_vdd = 4 / (tb_vdd - ta_vdd) / 1e6
+let tdelay = $settle * $period
+meas tran ta_vdd when v(phi)=$&half rise=1 td=$&tdelay
+meas tran tb_vdd when v(phi)=$&half rise=$last td=$&tdelay
+let period = (tb_vdd - ta_vdd) / $counted
+let f_vdd = 1 / period / 1e6
 echo f_vdd_mhz = $&f_vdd
+set period = $&period
 .endc
 .end

@@ -12,10 +12,12 @@ NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 
 # ring stage
+# The regular-threshold NMOS raise VR, which puts the ring's compression
+# step inside the window at ss_cold and outside it at tt.
 RING_L = 0.5                    # shorter rings leak too much at ff_hot and stall
 INVERTER_NW, INVERTER_PW = 2.0, 4.0
-LATCH_NW, LATCH_NL = 0.5, 0.5   # breaks the p = n high state
-LATCH_PW, LATCH_PL = 0.42, 1.0  # weak, so three wavefronts are not held
+LATCH_NW, LATCH_NL = 0.42, 1.5  # weak against the regular-threshold inverters
+LATCH_PW, LATCH_PL = 0.42, 0.5  # still breaks the p = n high state
 
 # start-up clear
 CLEAR_W, CLEAR_L = 0.42, 0.15   # minimum; the pull-up it fights is starved
@@ -40,9 +42,9 @@ def ring_frequency(corner, current):
 def sizes():
     stage = {
         "xpa":  {"w": INVERTER_PW, "l": RING_L, "model": PLVT},
-        "xna":  {"w": INVERTER_NW, "l": RING_L, "model": NLVT},
+        "xna":  {"w": INVERTER_NW, "l": RING_L, "model": NFET},
         "xpb":  {"w": INVERTER_PW, "l": RING_L, "model": PLVT},
-        "xnb":  {"w": INVERTER_NW, "l": RING_L, "model": NLVT},
+        "xnb":  {"w": INVERTER_NW, "l": RING_L, "model": NFET},
         "xlpa": {"w": LATCH_PW, "l": LATCH_PL, "model": PLVT},
         "xlna": {"w": LATCH_NW, "l": LATCH_NL, "model": NLVT},
         "xlpb": {"w": LATCH_PW, "l": LATCH_PL, "model": PLVT},

@@ -4,28 +4,50 @@
 import csv
 from pathlib import Path
 
+from spice import junctions
+
 TABLES = Path(__file__).resolve().parent / "tables"
 
 NFET = "sky130_fd_pr__nfet_01v8"
 NLVT = "sky130_fd_pr__nfet_01v8_lvt"
 PLVT = "sky130_fd_pr__pfet_01v8_lvt"
 RHIGH = "sky130_fd_pr__res_high_po"
+PW2DN = "sky130_fd_pr__model__parasitic__diode_pw2dn"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
 
-# frequency plan
+# ----------------------------------------------------------------------------
+# Frequency plan
+# ----------------------------------------------------------------------------
 IREF = 10e-6
-BLEED = 0.15e-6                 # by length ratio, the long device gives 0.13 to 0.29 uA
+BLEED = 0.075e-6                # by length ratio, about half the earlier bleed
 CEILING_REFERENCE = 4e-6        # through the limiter's diode
-CEILING_RATIO = 12              # limiter against its diode, about 48 uA total
-MIRROR_RATIO = 3                # copies of the mirror unit that feed ITOP
-MIRROR_GAIN = 3.2               # ITOP against the diode current, +7% for the ring's clear devices
+CEILING_RATIO = 30              # limiter against its diode, stays above ITOP at VDD
 
-# input device and degeneration
-INPUT_W, INPUT_L = 2.0, 6.0
-DEGENERATION_W, DEGENERATION_L = 0.35, 40.0
+# ----------------------------------------------------------------------------
+# Input device and degeneration
+# ----------------------------------------------------------------------------
+# One wide finger at the kit's longest L expands least at ss_cold, and the
+# smaller resistor puts the three corners' slopes together.
+INPUT_W, INPUT_L = 5.5, 20.0
+DEGENERATION_W, DEGENERATION_L = 0.35, 11.0
 
-# current mirrors
+# Isolated p-well of the input device, drawn around its diffusion
+WELL_MARGIN = 2.0               # tap ring and spacing to the deep n-well ring
+DIFFUSION_EXTENSION = 0.29
+
+# The kit's pw2dn diode pumps microamps through its area charge in an ngspice
+# transient under the kit's scale of 1e-6, so the schematic carries the
+# well's junction as a MIM capacitor of equal value at tt (about 74 fF at
+# 1.7 V reverse bias, from the pw2dn model in AC).
+WELL_CAP_W, WELL_CAP_L = 5.9, 5.9
+
+# ----------------------------------------------------------------------------
+# Current mirrors
+# ----------------------------------------------------------------------------
 REFERENCE_W, REFERENCE_L = 8.0, 2.0
-MIRROR_W, MIRROR_L = 6.0, 1.0
+DIODE_W, DIODE_L = 14.0, 2.0
+COPY_W, COPY_L = 0.6, 2.0       # narrow: lower threshold, gain falls as VSG rises
+COPIES = 48
 LIMITER_W, LIMITER_L = 2.0, 1.0
 
 
@@ -45,25 +67,39 @@ def diode_vsg(current, width, length, corner="ss_cold"):
     raise ValueError("density beyond the table")
 
 
+def well():
+    """Area (um2) and perimeter (um) of the input device's isolated p-well."""
+    width = INPUT_W + 2 * WELL_MARGIN
+    length = INPUT_L + 2 * DIFFUSION_EXTENSION + 2 * WELL_MARGIN
+    return round(width * length, 3), round(2 * (width + length), 3)
+
+
+def _mos(width, length, model):
+    area, perimeter = junctions(width)
+    return {"w": width, "l": length, "model": model, "ad": area, "as": area, "pd": perimeter, "ps": perimeter}
+
+
 def sizes():
     bleed_l = REFERENCE_L * (IREF / BLEED) * 0.42 / REFERENCE_W
     ceiling_w = REFERENCE_W * CEILING_REFERENCE / IREF
     devices = {
-        "xnref":  {"w": REFERENCE_W, "l": REFERENCE_L, "model": NFET},
-        "xnbleed": {"w": 0.42, "l": round(bleed_l, 2), "model": NFET},
-        "xnceil": {"w": round(ceiling_w, 2), "l": REFERENCE_L, "model": NFET},
-        "xin":    {"w": INPUT_W, "l": INPUT_L, "model": NLVT},
-        "xrdeg":  {"w": DEGENERATION_W, "l": DEGENERATION_L, "model": RHIGH},
-        "xpdiode": {"w": round(MIRROR_W * MIRROR_RATIO / MIRROR_GAIN, 3), "l": MIRROR_L, "model": PLVT},
-        "xpceil": {"w": LIMITER_W, "l": LIMITER_L, "model": PLVT},
-        "xplimit": {"w": LIMITER_W * CEILING_RATIO, "l": LIMITER_L, "model": PLVT},
+        "xnref":   _mos(REFERENCE_W, REFERENCE_L, NFET),
+        "xnbleed": _mos(0.42, round(bleed_l, 2), NFET),
+        "xnceil":  _mos(round(ceiling_w, 2), REFERENCE_L, NFET),
+        "xin":     _mos(INPUT_W, INPUT_L, NLVT),
+        "xwell":   {"w": WELL_CAP_W, "l": WELL_CAP_L, "model": MIM},
+        "xrdeg":   {"w": DEGENERATION_W, "l": DEGENERATION_L, "model": RHIGH},
+        "xpdiode": _mos(DIODE_W, DIODE_L, PLVT),
+        "xpceil":  _mos(LIMITER_W, LIMITER_L, PLVT),
+        "xplimit": _mos(LIMITER_W * CEILING_RATIO, LIMITER_L, PLVT),
     }
-    for index in range(MIRROR_RATIO):
-        devices[f"xpout{index}"] = {"w": MIRROR_W, "l": MIRROR_L, "model": PLVT}
+    for index in range(COPIES):
+        devices[f"xpout{index}"] = _mos(COPY_W, COPY_L, PLVT)
     return {"filca_vtoi": devices}
 
 
 if __name__ == "__main__":
     for name, device in sizes()["filca_vtoi"].items():
-        print(f"{name:10s} {device['model']:30s} w={device['w']:<6} l={device['l']}")
-    print(f"diode vsg at ss_cold, 8 uA: {diode_vsg(8e-6, MIRROR_W, MIRROR_L):.3f} V")
+        print(f"{name:10s} {device['model']:44s} w={device['w']:<6} l={device['l']}")
+    print(f"drawn p-well for {PW2DN}: area {well()[0]} um2, perimeter {well()[1]} um")
+    print(f"diode vsg at ss_cold, 4 uA: {diode_vsg(4e-6, DIODE_W, DIODE_L):.3f} V")

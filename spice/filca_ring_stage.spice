@@ -5,15 +5,15 @@
 
 * inverters
 xpa       outp   inn    vr     vr     sky130_fd_pr__pfet_01v8_lvt  w=4     l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   ; wide, low density: little compression
-xna       outp   inn    vss    vss    sky130_fd_pr__nfet_01v8_lvt  w=2     l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; lvt, tracks the input device
+xna       outp   inn    vss    vss    sky130_fd_pr__nfet_01v8      w=2     l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; regular threshold, lifts VR
 xpb       outn   inp    vr     vr     sky130_fd_pr__pfet_01v8_lvt  w=4     l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   ; wide, low density: little compression
-xnb       outn   inp    vss    vss    sky130_fd_pr__nfet_01v8_lvt  w=2     l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; lvt, tracks the input device
+xnb       outn   inp    vss    vss    sky130_fd_pr__nfet_01v8      w=2     l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; regular threshold, lifts VR
 
 * cross-coupled latch
-xlpa      outp   outn   vr     vr     sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=1    ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; weak, long: holds one wavefront only
-xlna      outp   outn   vss    vss    sky130_fd_pr__nfet_01v8_lvt  w=0.5   l=0.5  ad=0.145  as=0.145  pd=1.58   ps=1.58   ; weak, long: holds one wavefront only
-xlpb      outn   outp   vr     vr     sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=1    ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; weak, long: holds one wavefront only
-xlnb      outn   outp   vss    vss    sky130_fd_pr__nfet_01v8_lvt  w=0.5   l=0.5  ad=0.145  as=0.145  pd=1.58   ps=1.58   ; weak, long: holds one wavefront only
+xlpa      outp   outn   vr     vr     sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; breaks the p = n state
+xlna      outp   outn   vss    vss    sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=1.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; weak, long: three wavefronts decay
+xlpb      outn   outp   vr     vr     sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; breaks the p = n state
+xlnb      outn   outp   vss    vss    sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=1.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; weak, long: three wavefronts decay
 
 * start-up clear
 * Clearing outn of two neighbouring stages leaves exactly one wavefront at

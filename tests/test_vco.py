@@ -5,7 +5,7 @@ import math
 
 import pytest
 
-from filca.vco import harmonics, window_points
+from filca.vco import harmonics, sndr_estimate, window_points
 
 VIN = [0.65 + 0.0375 * index for index in range(9)]
 
@@ -55,3 +55,14 @@ def test_garbled_value_raises(garbage):
     assert f"f_w4_mhz = {garbage}" in text
     with pytest.raises(ValueError):
         window_points(text)
+
+
+def test_straight_line_is_quantisation_limited():
+    assert sndr_estimate(VIN, cubic(40, 150, 0, 0)) > 90
+
+
+@pytest.mark.parametrize("a2,a3", [(20, 0), (0, 50), (20, 50)])
+def test_sndr_follows_the_harmonics(a2, a3):
+    hd2, hd3 = harmonics(VIN, cubic(40, 150, a2, a3))
+    distortion = 10 * math.log10(10 ** (hd2 / 10) + 10 ** (hd3 / 10))
+    assert sndr_estimate(VIN, cubic(40, 150, a2, a3)) == pytest.approx(-distortion, abs=0.2)
