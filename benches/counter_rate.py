@@ -19,10 +19,9 @@ from filca.deck import run  # noqa: E402
 # through it, so every kind of edge (G0 to G5, both Johnson bits rising and
 # falling, and the wrap) is met in 4 short runs instead of 256 edges from zero.
 END_STAGE_COUNTS = (64, 128, 192, 256)
-EDGES_BEFORE = 8
-EDGES_AFTER = 8
-REFERENCE_EDGE = 4       # edges after the seed, then one sample at the event and one four edges on
 SYNC_CLOCKS = ((0.5e-9, 3e-9), (6e-9, 3e-9))
+FIRST_SAMPLE = 10e-9     # the reference sample, after both release clocks
+MIN_SPACING = 16e-9      # DOUT is read before the next falling CLK edge
 CLOCK_HIGH = 10e-9
 READ_DELAY = 8e-9        # the bridges and d_cosim add about 1 ns each
 
@@ -212,18 +211,29 @@ def seed_lines(count, vdd):
     return "\n".join(lines)
 
 
-def window_plan(period, event, index):
-    """Stage-0 edge times, clock instants (rise, width) and stop of one window.
+def window_plan(period, index):
+    """Edges up to the event, stage-0 edge times, clock instants (rise, width) and stop.
 
-    Sample offsets step by 0.1 ns from window to window and sample to sample.
+    The reference sample follows the first edge after FIRST_SAMPLE, the event
+    is the first edge MIN_SPACING after it, and the third sample the first edge
+    MIN_SPACING after the event. The event is an even edge, so the seed count
+    is even and stage 0 starts low. Sample offsets step by 0.1 ns from window
+    to window and sample to sample.
     """
-    edges = period / 4 + np.arange(EDGES_BEFORE + EDGES_AFTER) * period / 2
+    half = period / 2
+    edges = period / 4 + np.arange(int((FIRST_SAMPLE + 3 * MIN_SPACING) / half) + 4) * half
+    reference = int(np.argmax(edges >= FIRST_SAMPLE))
+    event = int(np.argmax(edges >= edges[reference] + MIN_SPACING))
+    event += event % 2 == 0
+    last = int(np.argmax(edges >= edges[event] + MIN_SPACING))
+    edges = edges[: last + 2]
+    before = event + 1
     clocks = list(SYNC_CLOCKS)
-    for sample, edge in enumerate((REFERENCE_EDGE, EDGES_BEFORE, EDGES_BEFORE + 4)):
+    for sample, edge in enumerate((reference, event, last)):
         offset = ((3 * index + sample) % 11) * 0.1e-9
-        clocks.append((edges[edge - 1] + offset, CLOCK_HIGH))
+        clocks.append((edges[edge] + offset, CLOCK_HIGH))
     stop = max(clocks[-1][0] + CLOCK_HIGH + READ_DELAY + 1e-9, edges[-1] + period / 4)
-    return edges, clocks, stop
+    return before, edges, clocks, stop
 
 
 def clock_pwl(clocks, vdd):
@@ -289,8 +299,8 @@ def main():
     totals = {"late": 0, "wrong": 0, "coarse": 0, "codes": 0}
     worst, taus, shifts = 0.0, [], []
     for index, event in enumerate(END_STAGE_COUNTS):
-        count = event - EDGES_BEFORE
-        edges, clocks, stop = window_plan(period, event, index)
+        before, edges, clocks, stop = window_plan(period, index)
+        count = event - before
         name = f"window_{event}"
         text = DECK.format(
             fring_mhz=fring / 1e6, event=event, name=name, header=header, netlist=netlist,

@@ -4,7 +4,6 @@
 * ============================================================================
 .param vin_level = 0.45
 .param release   = 10n
-.param tstop     = 1.5u
 
 .include spice/filca_ring.spice
 .include spice/filca_counter.spice
@@ -55,15 +54,20 @@ xsn7 0 n7 0 vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.
 
 .control
 set num_threads=1
-save p0 n0 phi g0 g1 g2
-tran 0.5n {tstop}
+save p0 n0 phi g0 g1 g2 g3 g4 g5 g6 g7
+tran 0.5n 1.5u
 let d0 = v(p0) - v(n0)
 let phi = v(phi)
 let g0 = v(g0)
 let g1 = v(g1)
 let g2 = v(g2)
+let g3 = v(g3)
+let g4 = v(g4)
+let g5 = v(g5)
+let g6 = v(g6)
+let g7 = v(g7)
 set filetype=binary
-write phi.raw d0 phi g0 g1 g2
+write phi.raw d0 phi g0 g1 g2 g3 g4 g5 g6 g7
 quit
 .endc
 .end

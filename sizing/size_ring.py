@@ -21,18 +21,18 @@ LATCH_PW, LATCH_PL = 0.42, 1.0  # weak, so three wavefronts are not held
 CLEAR_W, CLEAR_L = 0.42, 0.15   # minimum; the pull-up it fights is starved
 
 # level shifter
-# The pair contests half a mirror unit at the lowest rail, so it wins there
-# with margin, and the feeds add two units only after the latch has flipped.
+# The pair contests a quarter of a mirror unit at the lowest rail, so it wins
+# there with margin, and the feeds add two units only after the latch has flipped.
 LOAD_UNIT_W, LOAD_UNIT_L = 6.0, 1.0     # one pbias mirror unit, as in filca_vtoi
-STARVE_FRACTION = 0.5
+STARVE_FRACTION = 0.25
 FEED_UNITS = 2
 INPUT_W, INPUT_L = 2.5, 0.15            # dummies match it
 LOAD_W, LOAD_L = 0.42, 0.35             # narrow, light gate on the other side
 BOOST_W, BOOST_L = 0.84, 0.15
 SCHMITT_PW, SCHMITT_NW = 0.84, 0.42     # half the old Schmitt, on outb
-FEEDBACK_PW, FEEDBACK_PL = 1.68, 0.15
+FEEDBACK_PW, FEEDBACK_PL = 0.42, 0.15
 FEEDBACK_NW, FEEDBACK_NL = 0.42, 0.3
-DRIVER_PW, DRIVER_NW = 0.84, 0.42       # the old output inverter
+DRIVER_PW, DRIVER_NW = 1.68, 0.84       # twice the old output inverter
 
 def ring_frequency(corner, current):
     """Ring frequency (Hz) at a rail current (A), interpolated from the ring sweep."""

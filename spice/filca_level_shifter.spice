@@ -9,17 +9,17 @@ xinb      outb   inn    vss    vss    sky130_fd_pr__nfet_01v8_lvt   w=2.5   l=0.
 
 * starved cross-coupled loads
 * Each load has its own source, so the winning side pulls up from the rail
-* while the losing side's source collapses. Half a unit keeps the contest at
-* 0.45 V in winnable at every corner.
-xstarvea  taila  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt   w=3     l=1    ad=0.87   as=0.87   pd=6.58   ps=6.58   ; half a mirror unit
-xstarveb  tailb  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt   w=3     l=1    ad=0.87   as=0.87   pd=6.58   ps=6.58   ; half a mirror unit
+* while the losing side's source collapses. A quarter unit keeps the contest
+* at 0.45 V in easy at every corner and lets outa fall sooner.
+xstarvea  taila  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt   w=1.5   l=1    ad=0.435  as=0.435  pd=3.58   ps=3.58   ; quarter of a mirror unit
+xstarveb  tailb  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt   w=1.5   l=1    ad=0.435  as=0.435  pd=3.58   ps=3.58   ; quarter of a mirror unit
 xloada    outa   outb   taila  vdd    sky130_fd_pr__pfet_01v8_lvt   w=0.42  l=0.35 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; lvt, narrow, light gate on the other side
 xloadb    outb   outa   tailb  vdd    sky130_fd_pr__pfet_01v8_lvt   w=0.42  l=0.35 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; lvt, narrow, light gate on the other side
 
 * starved boost
 * Each rising side gets two more mirror units once the other side has fallen,
 * until PHI follows. In either settled state one device of each boost is off,
-* so the contest at the lowest rail is against the half unit alone. The feeds
+* so the contest at the lowest rail is against the quarter unit alone. The feeds
 * are on pbias, not vdd, because a boost from vdd glitched PHI at ff_hot.
 xfeeda    feeda  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt   w=12    l=1    ad=3.48   as=3.48   pd=24.58  ps=24.58  ; two mirror units
 xfeedb    feedb  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt   w=12    l=1    ad=3.48   as=3.48   pd=24.58  ps=24.58  ; two mirror units
@@ -34,14 +34,14 @@ xboostb2  outb   phi    boostb vdd    sky130_fd_pr__pfet_01v8       w=0.84  l=0.
 * the double PHI edge).
 xoutp1    ptop   outb   vdd    vdd    sky130_fd_pr__pfet_01v8       w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   ; half the old stack
 xoutp2    phib   outb   ptop   vdd    sky130_fd_pr__pfet_01v8       w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   ; half the old stack
-xfbp      ptop   phib   vss    vdd    sky130_fd_pr__pfet_01v8       w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   ; wide, keeps the falling threshold low
+xfbp      ptop   phib   vss    vdd    sky130_fd_pr__pfet_01v8       w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; minimum, sets the falling threshold
 xoutn1    nbot   outb   vss    vss    sky130_fd_pr__nfet_01v8       w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; half the old stack
 xoutn2    phib   outb   nbot   vss    sky130_fd_pr__nfet_01v8       w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; half the old stack
 xfbn      nbot   phib   vdd    vss    sky130_fd_pr__nfet_01v8       w=0.42  l=0.3  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; long, sets the rising threshold
 
 * output driver
-xdrivep   phi    phib   vdd    vdd    sky130_fd_pr__pfet_01v8       w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   ; old output inverter, restores polarity
-xdriven   phi    phib   vss    vss    sky130_fd_pr__nfet_01v8       w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; old output inverter
+xdrivep   phi    phib   vdd    vdd    sky130_fd_pr__pfet_01v8       w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   ; twice the old inverter, restores polarity
+xdriven   phi    phib   vss    vss    sky130_fd_pr__nfet_01v8       w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   ; twice the old inverter
 
 * wire loads
 cw_taila  taila  vss 1f   ; wire estimate

@@ -1,0 +1,57 @@
+# counter_rate in seeded windows
+
+## 1. Design
+
+counter_rate ran one transient of 136 stage-0 edges from reset, about 3 minutes of CPU per run, so its 16
+binding runs took about 60 of CI's 136 CPU-minutes. Only the edges around the end-stage events can fail in a
+way that the other edges do not show, so the bench now seeds the counter a few edges before each of them and
+runs a short window through it. The four windows are given below.
+
+| Window | Event | Bits that move in the window |
+|---|---|---|
+| 1 | count 64 | G0 to G2, G6 rising |
+| 2 | count 128 | G0 to G2, G7 rising |
+| 3 | count 192 | G0 to G2, G6 falling |
+| 4 | count 256 | G0 to G2, G7 falling (wrap to zero) |
+
+Each window seeds master, master_bar, Q and QB of all eight flip-flops with .ic at the Gray code of the count
+seven edges before the event (at 120 MHz), with master equal to Q. That is the state after a clock edge, and
+where a flip-flop's clock is high its master follows its open input after the operating point without moving
+Q. Q and QB are subcircuit ports, so they are seeded on the bench's own g and gb nets. The counter's reset is
+tied off, and the decoder leaves reset at once and is released by two short clocks at 0.5 and 6 ns. The
+reference sample follows the first edge after 10 ns, the second sample the event edge itself, where the top
+bits are still in flight, and the third the first edge 16 ns later. Sample offsets step by 0.1 ns from 0 to
+1 ns across the twelve samples of a run.
+
+A window is judged as the whole run was: every edge's tau against the sampler aperture and half a period less
+the aperture and skew, and the two codes against the stand-in's phase advance. It also checks the bit that
+moves at each edge against the Gray sequence, so a window whose seed did not take, or a counter that skips,
+counts an error instead of passing unseen. All three counts add into decode_errors.
+
+## 2. Stand-in source resistance
+
+Each stand-in phase node is now driven through a resistor, so the samplers' kickback and the level shifter's
+Miller charge move the node as they move a ring node. The resistor is the output resistance of a ring stage
+that switches a node of the ring's own capacitance at the stand-in's rate. From a row of the ring sweep, the
+rail current charges all sixteen nodes once a period, so a node carries C = I / (16 f VR), and a stage delay of
+1 / (16 f) is ln 2 R C. With C interpolated at the stand-in's swing (25.4 fF at 0.705 V on ss_cold) and f of
+120 MHz, R is 29.6 kOhm.
+
+A first version took R = VR / (ITOP ln 2) from the ring's own rail current at 1.1 V in (17 uA), which gave
+59.7 kOhm. That is the resistance of a stage running at the 48 MHz that this rail supports, too weak to make the
+stand-in's own 1.4 ns edges at 120 MHz, and it slowed the shifter by a further 0.9 ns (47 errors on sample 1 at
+85 C, direct run of the bench on the signoff netlist). It was dropped as inconsistent with the stand-in.
+
+## 3. Run time
+
+The table below gives the times of `signoff sim signoff/filca.toml counter_rate --corner ss_cold -j 2` (build
+folder sim_rate), measured from each run folder's first and last file times on a machine shared with two other
+engineers' runs (load about 5.5 on 8 cores, so close to CPU time).
+
+| Quantity | Before | Windows |
+|---|---|---|
+| simulated time per run | 1.19 us, 136 edges | 4 x 63 ns, 44 judged edges |
+| time per run | about 3 min (idle machine, CI of commit 09dc443) | 46 s |
+| 16 binding runs | about 48 CPU-minutes | 12.3 CPU-minutes |
+
+The rail run at 1.1 V in takes about 1 s of each run.
