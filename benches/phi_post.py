@@ -24,8 +24,11 @@ def main():
     time = data["time"]
 
     # Stage-0 crossings and PHI crossings after the release
+    # Stage 0 sits within a few millivolts of zero during the clear, so PHI's
+    # level there is arbitrary, and its first crossing after the release may
+    # or may not move PHI. That crossing is left out of the judged edges.
     edges = crossings(time, data["d0"], hysteresis=REFERENCE_HYSTERESIS)
-    edges = edges[edges > RELEASE]
+    edges = edges[edges > RELEASE][1:]
     if edges.size < MIN_EDGES:
         raise SystemExit(f"phi: {edges.size} stage-0 crossings after the release, the ring does not run")
     rising = crossings(time, data["phi"], vdd / 2, +1)
@@ -34,7 +37,7 @@ def main():
     direction = np.isin(phi, rising)
 
     # Exactly one PHI edge of the stage's direction in every half period
-    errors = int(np.count_nonzero(phi <= edges[0]))
+    errors = max(int(np.count_nonzero(phi <= edges[0])) - 1, 0)
     delays = []
     up = data["d0"][np.searchsorted(time, edges) + 1] > 0
     for begin, end, going_up in zip(edges[:-1], edges[1:], up):

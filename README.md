@@ -54,11 +54,12 @@ benches/ramp_post.py on that run's waveforms after the fix in the note on the fi
 | coarse_errors (eight-sample ramp) | 0 | 0 | 0 | 0 | met |
 | conversion_error (ramp, worst code) | at most 2 LSB | 0.61 LSB | 0.84 LSB | 0.76 LSB | met |
 | supply_current (0.8 V) | at most 100 uA | 27.9 uA | | | met |
-| vco_min_input (0.5 V) | 2 to 12 MHz | 7.93 MHz | 3.46 MHz | 11.35 MHz | met |
-| vco_max_input (1.1 V) | 50 to 120 MHz | 62.33 MHz | 51.55 MHz | 64.40 MHz | met |
-| f at VIN = VDD (unjudged) | under 128 MHz | 72.80 MHz | 61.61 MHz | 72.77 MHz | met |
-| HD2 / HD3, 0.65 to 0.95 V (unjudged) | -50 / -56 dBc (plan) | -45.3 / -50.4 dBc | -34.5 / -44.2 dBc | -43.7 / -56.6 dBc | unmet |
-| counter_rate (120 MHz, 1.5 V, -20 and 85 C, 8 samples) | 0 decode errors | | up to 136, tau up to 4.13 ns | | unmet, pending |
+| vco_min_input (0.5 V) (2) | 2 to 12 MHz | 7.68 MHz | 3.40 MHz | 11.07 MHz | met |
+| vco_max_input (1.1 V) (2) | 50 to 120 MHz | 61.00 MHz | 50.48 MHz | 63.14 MHz | met |
+| f at VIN = VDD (unjudged) (2) | under 128 MHz | 71.20 MHz | 60.33 MHz | 71.37 MHz | met |
+| HD2 / HD3, 0.65 to 0.95 V (unjudged) (2) | -50 / -56 dBc (plan) | -45.2 / -51.6 dBc | -34.7 / -44.3 dBc | -41.7 / -49.1 dBc | unmet |
+| counter_rate (120 MHz, 1.5 V, -20 and 85 C, 8 samples) | 0 decode errors | | 0, tau up to 3.27 ns (2) | | met |
+| phi_lowest_input (0.45 V in, 8 samples, own row) (2) | 0 edges | 0 | 0 | 0 | met |
 | startup (worst of eight seeded states, four at each input) | at most 8 periods | 0.74 | 0.67 | 0.68 | met (1) |
 | power_up (P = N and VDD ramp, own row) | at most 8 periods | 0.74 | 0.82 | 0.68 | met (1) |
 | wave_decay (three and five waves, own row) | at most 8 periods | 2.56 | 1.35 | 1.14 | met (1) |
@@ -69,6 +70,10 @@ benches/ramp_post.py on that run's waveforms after the fix in the note on the fi
 
 (1) From `signoff sim` runs of the final netlists after that CI run (the sampler figures from its post
 script on those runs' waveforms).
+
+(2) From `signoff sim` runs of the circuit at commit 37e881d, with the starved-boost level shifter and the
+seeded counter_rate windows (build folders sim_vco, sim_phi_all and sim_rate2). The other rows were not rerun
+with that shifter.
 
 The resolution is 11 bits per sample at 1 MS/s. signoff/pending lists every row that is unmet or not built,
 with its figure and reason.

@@ -15,7 +15,7 @@ runs a short window through it. The four windows are given below.
 | 4 | count 256 | G0 to G2, G7 falling (wrap to zero) |
 
 Each window seeds master, master_bar, Q and QB of all eight flip-flops with .ic at the Gray code of the count
-seven edges before the event (at 120 MHz), with master equal to Q. That is the state after a clock edge, and
+eight edges before the event (at 120 MHz, twelve at 200 MHz), with master equal to Q. That is the state after a clock edge, and
 where a flip-flop's clock is high its master follows its open input after the operating point without moving
 Q. Q and QB are subcircuit ports, so they are seeded on the bench's own g and gb nets. The counter's reset is
 tied off, and the decoder leaves reset at once and is released by two short clocks at 0.5 and 6 ns. The
@@ -44,14 +44,24 @@ stand-in's own 1.4 ns edges at 120 MHz, and it slowed the shifter by a further 0
 
 ## 3. Run time
 
-The table below gives the times of `signoff sim signoff/filca.toml counter_rate --corner ss_cold -j 2` (build
-folder sim_rate), measured from each run folder's first and last file times on a machine shared with two other
-engineers' runs (load about 5.5 on 8 cores, so close to CPU time).
+Run times were taken from the first and last file times of each run folder, with two runs at a time
+(`-j 2`) on a machine shared with two other engineers' runs, so they include some contention. The times are
+given below.
 
 | Quantity | Before | Windows |
 |---|---|---|
-| simulated time per run | 1.19 us, 136 edges | 4 x 63 ns, 44 judged edges |
-| time per run | about 3 min (idle machine, CI of commit 09dc443) | 46 s |
-| 16 binding runs | about 48 CPU-minutes | 12.3 CPU-minutes |
+| simulated time per run | 1.19 us, 136 edges | 4 x 67 ns, 60 judged edges |
+| time per run, first full run (build folder sim_rate, load about 5.5) | about 3 min (idle, CI of commit 09dc443) | 46 s |
+| time per run, final run (build folder sim_rate2, commit 37e881d) | | 56 to 115 s, 19.6 min for the 16 runs |
+| 16 binding runs, from the 46 s run | about 48 CPU-minutes | about 12.3 CPU-minutes |
 
-The rail run at 1.1 V in takes about 1 s of each run.
+The spread of the final run comes from other engineers' runs on the same cores. A run time on an idle machine
+has not been taken. The rail run at 1.1 V in takes about 1 s of each run.
+
+## 4. Seed on ports
+
+The first seeded windows showed the wrong bits moving from the first edge on. ngspice ignored the .ic on Q and
+QB of every flip-flop with 'IC on non-existent node', because they are subcircuit ports and take the name of
+the net outside. They are now seeded on the top-level g and gb nets, and master and master_bar, which are
+inner nodes, by their path. The flip-flop paths and seeded node names are kept together in FLIP_FLOPS and
+SEED_NODES at the top of the bench.
