@@ -184,8 +184,8 @@ def ring_sources(period, swing, stop, resistance):
     for k in range(8):
         delay = first + k * period / 16
         for name, offset in ((f"p{k}", 0.0), (f"n{k}", period / 2)):
-            crossings = delay + offset + period * np.arange(-2, int(stop / period) + 2)
-            edges = sorted([(t, True) for t in crossings] + [(t + period / 2, False) for t in crossings])
+            rises = delay + offset + period * np.arange(-2, int(stop / period) + 2)
+            edges = sorted([(t, True) for t in rises] + [(t + period / 2, False) for t in rises])
             times = {0.0, stop}
             for t, _ in edges:
                 times.update(x for x in (t - rise / 2, t + rise / 2) if 0 < x < stop)
@@ -214,25 +214,25 @@ def seed_lines(count, vdd):
 def window_plan(period, index):
     """Edges up to the event, stage-0 edge times, clock instants (rise, width) and stop.
 
-    The reference sample follows the first edge after FIRST_SAMPLE, the event
-    is the first edge MIN_SPACING after it, and the third sample the first edge
-    MIN_SPACING after the event. The event is an even edge, so the seed count
-    is even and stage 0 starts low. Sample offsets step by 0.1 ns from window
-    to window and sample to sample.
+    The reference sample follows the first edge after FIRST_SAMPLE, and the
+    second the event, the first edge MIN_SPACING later, while the top bits
+    are still in flight. The event is an even edge, so the seed count is even
+    and stage 0 starts low. The run goes on until the second code is read,
+    which judges the edges just after the event as well. Sample offsets step
+    by 0.1 ns from window to window and sample to sample.
     """
     half = period / 2
     edges = period / 4 + np.arange(int((FIRST_SAMPLE + 3 * MIN_SPACING) / half) + 4) * half
     reference = int(np.argmax(edges >= FIRST_SAMPLE))
     event = int(np.argmax(edges >= edges[reference] + MIN_SPACING))
     event += event % 2 == 0
-    last = int(np.argmax(edges >= edges[event] + MIN_SPACING))
-    edges = edges[: last + 2]
     before = event + 1
     clocks = list(SYNC_CLOCKS)
-    for sample, edge in enumerate((reference, event, last)):
+    for sample, edge in enumerate((reference, event)):
         offset = ((3 * index + sample) % 11) * 0.1e-9
         clocks.append((edges[edge] + offset, CLOCK_HIGH))
-    stop = max(clocks[-1][0] + CLOCK_HIGH + READ_DELAY + 1e-9, edges[-1] + period / 4)
+    stop = clocks[-1][0] + CLOCK_HIGH + READ_DELAY + 1e-9
+    edges = edges[edges < stop]
     return before, edges, clocks, stop
 
 

@@ -31,8 +31,8 @@ The sizes are set in sizing/size_ring.py and listed below.
 The figures below come from the schematic, through `signoff sim` runs of commit 37e881d.
 
 counter_rate ran as `signoff sim signoff/filca.toml counter_rate --corner ss_cold -j 2` (build folder
-sim_rate2), the PHI bench as `signoff sim signoff/filca.toml phi --corner C -j 2` at each corner (build
-folder sim_phi_all). The counter_rate figures per run are listed below, with the stand-in at
+sim_rate2), the PHI bench as `signoff sim signoff/filca.toml phi --corner tt,ss_cold,ff_hot -j 2` (build folder
+sim_phi_all). The counter_rate figures per run are listed below, with the stand-in at
 0.80 V (-20 C) or 0.70 V (85 C) through 28 to 30 kOhm. The shifter delay runs from the stage-0 crossing to
 PHI at VDD/2.
 
