@@ -72,7 +72,7 @@ benches/ramp_post.py on that run's waveforms after the fix in the note on the fi
 script on those runs' waveforms).
 
 (2) From `signoff sim` runs of the circuit at commit 37e881d, with the starved-boost level shifter and the
-seeded counter_rate windows (build folders sim_vco, sim_phi_all and sim_rate2). The other rows were not rerun
+seeded counter_rate windows of commit 30b5b5d (build folders sim_vco, sim_phi_all and sim_rate3). The other rows were not rerun
 with that shifter.
 
 The resolution is 11 bits per sample at 1 MS/s. signoff/pending lists every row that is unmet or not built,

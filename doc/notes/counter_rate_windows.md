@@ -15,16 +15,18 @@ runs a short window through it. The four windows are given below.
 | 4 | count 256 | G0 to G2, G7 falling (wrap to zero) |
 
 Each window seeds master, master_bar, Q and QB of all eight flip-flops with .ic at the Gray code of the count
-eight edges before the event (at 120 MHz, twelve at 200 MHz), with master equal to Q. That is the state after a clock edge, and
-where a flip-flop's clock is high its master follows its open input after the operating point without moving
-Q. Q and QB are subcircuit ports, so they are seeded on the bench's own g and gb nets. The counter's reset is
+eight edges before the event (twelve at 200 MHz), with master equal to Q. That is the state after a clock
+edge, and where a flip-flop's clock is high its master follows its open input after the operating point
+without moving Q. Q and QB are subcircuit ports, so they are seeded on the bench's own g and gb nets. The counter's reset is
 tied off, and the decoder leaves reset at once and is released by two short clocks at 0.5 and 6 ns. The
-reference sample follows the first edge after 10 ns, the second sample the event edge itself, where the top
-bits are still in flight, and the third the first edge 16 ns later. Sample offsets step by 0.1 ns from 0 to
-1 ns across the twelve samples of a run.
+reference sample follows the first edge after 10 ns, and the second sample the event edge itself, at least
+16 ns later, where the top bits are still in flight. The run ends once that code is read, about 50 ns after
+the start at 120 MHz, which takes in four edges after the event. Sample offsets step by 0.1 ns from 0 to
+1 ns across the eight samples of a run. A third sample 16 ns after the event was dropped to bring the run time
+near its target, since the edges it covered are judged by tau and by the bit check anyway.
 
 A window is judged as the whole run was: every edge's tau against the sampler aperture and half a period less
-the aperture and skew, and the two codes against the stand-in's phase advance. It also checks the bit that
+the aperture and skew, and the code against the stand-in's phase advance. It also checks the bit that
 moves at each edge against the Gray sequence, so a window whose seed did not take, or a counter that skips,
 counts an error instead of passing unseen. All three counts add into decode_errors.
 
@@ -44,19 +46,22 @@ stand-in's own 1.4 ns edges at 120 MHz, and it slowed the shifter by a further 0
 
 ## 3. Run time
 
-Run times were taken from the first and last file times of each run folder, with two runs at a time
-(`-j 2`) on a machine shared with two other engineers' runs, so they include some contention. The times are
-given below.
+The final form was run as `signoff sim signoff/filca.toml counter_rate --corner ss_cold -j 2` (commit
+30b5b5d, build folder sim_rate3) on a machine shared with other engineers' runs (load about 3.4 on 8 cores).
+Times per run come from the first and last file times of each run folder, and the CPU time of one run from
+`/usr/bin/time` on a direct run of the bench on that run's netlist. They are given below.
 
 | Quantity | Before | Windows |
 |---|---|---|
-| simulated time per run | 1.19 us, 136 edges | 4 x 67 ns, 60 judged edges |
-| time per run, first full run (build folder sim_rate, load about 5.5) | about 3 min (idle, CI of commit 09dc443) | 46 s |
-| time per run, final run (build folder sim_rate2, commit 37e881d) | | 56 to 115 s, 19.6 min for the 16 runs |
-| 16 binding runs, from the 46 s run | about 48 CPU-minutes | about 12.3 CPU-minutes |
+| simulated time per run | 1.19 us, 136 edges | 4 x 50 ns, 44 judged edges, 4 codes |
+| time per run | about 3 min (idle, CI of commit 09dc443) | 42 to 60 s |
+| CPU time of one run (85 C, sample 2) | | 46.7 s |
+| 16 binding runs | about 48 CPU-minutes | about 12.4 CPU-minutes (16 x 46.7 s), 13.0 minutes summed over the run folders |
 
-The spread of the final run comes from other engineers' runs on the same cores. A run time on an idle machine
-has not been taken. The rail run at 1.1 V in takes about 1 s of each run.
+A run time on an idle machine has not been taken. The rail run at 1.1 V in takes about 1 s of each run. An
+earlier form with a third sample 16 ns after each event simulated 4 x 67 ns and took 60.6 s of CPU per run
+(19.6 minutes for the 16 runs summed over the run folders of build folder sim_rate2, on a more loaded
+machine).
 
 ## 4. Seed on ports
 

@@ -23,3 +23,6 @@ need to be simulated correctly (see the note on the whole-circuit transient), so
 elsewhere, for instance fewer devices in the samplers, which make up almost half of the circuit.
 
 (1) From `signoff sim` runs of the same netlists after that CI run, the start-up bench in its final form.
+
+counter_rate has since been cut to four seeded windows per run, 46.7 s of CPU per run and about 12.4
+CPU-minutes for its 16 binding runs (see the note on counter_rate in seeded windows).

@@ -28,10 +28,11 @@ The sizes are set in sizing/size_ring.py and listed below.
 
 ## 2. Figures
 
-The figures below come from the schematic, through `signoff sim` runs of commit 37e881d.
+The figures below come from the schematic, through `signoff sim` runs of the circuit at commit 37e881d
+(counter_rate with the bench of commit 30b5b5d).
 
 counter_rate ran as `signoff sim signoff/filca.toml counter_rate --corner ss_cold -j 2` (build folder
-sim_rate2), the PHI bench as `signoff sim signoff/filca.toml phi --corner tt,ss_cold,ff_hot -j 2` (build folder
+sim_rate3), the PHI bench as `signoff sim signoff/filca.toml phi --corner tt,ss_cold,ff_hot -j 2` (build folder
 sim_phi_all). The counter_rate figures per run are listed below, with the stand-in at
 0.80 V (-20 C) or 0.70 V (85 C) through 28 to 30 kOhm. The shifter delay runs from the stage-0 crossing to
 PHI at VDD/2.
@@ -49,7 +50,7 @@ PHI at VDD/2.
 
 The window is half the stage-0 period less the 0.80 ns aperture and 0.05 ns skew. The stand-in's half
 periods alternate between 4.07 and 4.26 ns as the shifter and samplers load the nodes, so the window is 3.22 to
-3.41 ns, and the worst edge (sample 2, 85 C) keeps about 0.1 ns. At 200 MHz (the stretch row) 105 and 120 edges
+3.41 ns, and the worst edge (sample 2, 85 C) keeps about 0.1 ns. At 200 MHz (the stretch row) 73 and 82 edges
 fall outside at -20 and 85 C, because tau reaches 2.53 ns against a 2.5 ns half period.
 
 The PHI bench runs the ring, the shifter, the dummies and the counter at 0.45 V in for 1.5 us after a 10 ns
