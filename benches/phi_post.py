@@ -43,7 +43,7 @@ def main():
     for begin, end, going_up in zip(edges[:-1], edges[1:], up):
         inside = np.nonzero((phi > begin) & (phi <= end))[0]
         if inside.size != 1 or direction[inside[0]] != going_up:
-            errors += max(inside.size, 1) if inside.size != 1 else 1
+            errors += max(inside.size, 1)
             continue
         delays.append(phi[inside[0]] - begin)
     judged = edges.size - 1

@@ -63,8 +63,9 @@ reset (build folder sim_phi_all). Its figures over eight mismatch samples at eac
 | ff_hot | 0 | 20 to 23 | 7.46 to 8.26 MHz | 6.3 to 8.5 ns |
 
 The first stage-0 crossing after the release is not judged, because stage 0 sits within 20 mV of zero during
-the clear and PHI's level there is arbitrary. Judged that way, the 09dc443 shifter missed that crossing in
-all eight samples at tt, and the boosted one followed it. Each run takes 9 to 12 s, about 4.5 CPU-minutes for
+the clear and PHI's level there is arbitrary. A first version of the bench judged that crossing too, and
+then the 09dc443 shifter counted one error in each of eight samples at tt, because its PHI already sat at
+the level the crossing leads to, while the boosted shifter followed it. Each run takes 9 to 12 s, about 4.5 CPU-minutes for
 the 24 runs.
 
 The shifter's delay at 0.45 V in is long because the stage-0 edges are slow there and the pair turns on only
