@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from filca import ramp, raw, tau  # noqa: E402
+from filca import nodes, ramp, raw, tau  # noqa: E402
 from filca.ramp import crossings  # noqa: E402
 from filca.deck import run  # noqa: E402
 
@@ -24,17 +24,6 @@ FIRST_SAMPLE = 10e-9     # the reference sample, after both release clocks
 MIN_SPACING = 16e-9      # DOUT is read before the next falling CLK edge
 CLOCK_HIGH = 10e-9
 READ_DELAY = 8e-9        # the bridges and d_cosim add about 1 ns each
-
-# Seeded flip-flop nodes
-# Master equal to q is the state after a clock edge. Where the clock is high
-# the master then follows its open input without moving q. Q and QB are
-# ports, so they are seeded on the bench's own g and gb nets.
-FLIP_FLOPS = {
-    "g0": "xcount.xfront.xg0", "g1": "xcount.xfront.xg1",
-    "g2": "xcount.xg2", "g3": "xcount.xg3", "g4": "xcount.xg4", "g5": "xcount.xg5",
-    "g6": "xcount.xfront.xg6", "g7": "xcount.xfront.xg7",
-}
-SEED_NODES = {"{path}.master": True, "{path}.master_bar": False, "{bit}": True, "{bit_bar}": False}
 
 # Sampler aperture and clock skew bound the window in which the counter may
 # toggle. The apertures are the worst of the sampler's scratch bisection runs
@@ -200,15 +189,13 @@ def ring_sources(period, swing, stop, resistance):
 
 
 def seed_lines(count, vdd):
-    """.ic lines for every flip-flop at a Gray count."""
+    """.ic lines for every flip-flop at a Gray count.
+
+    The master equals q, the state after a clock edge. Where the clock is high
+    the master then follows its open input without moving q.
+    """
     gray = (count % 256) ^ ((count % 256) >> 1)
-    lines = []
-    for index, (bit, path) in enumerate(FLIP_FLOPS.items()):
-        q = (gray >> index) & 1
-        nodes = {node.format(path=path, bit=bit, bit_bar=bit.replace("g", "gb")): same for node, same in SEED_NODES.items()}
-        values = [f"v({node})={vdd if bool(q) == same else 0}" for node, same in nodes.items()]
-        lines.append(".ic " + " ".join(values))
-    return "\n".join(lines)
+    return "\n".join(nodes.seed(bit, (gray >> bit) & 1, (gray >> bit) & 1, vdd) for bit in nodes.BITS)
 
 
 def window_plan(period, index):
