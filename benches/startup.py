@@ -22,6 +22,9 @@ PERIODS_FREE = 2
 RESET_WIDTH = 1e-6
 RAMP_TIME = 1e-6
 
+# Three runs at once suit CI, and a shared machine can ask for fewer.
+JOBS = int(os.environ.get("FILCA_STARTUP_JOBS", "3"))
+
 FLIP_FLOPS = {
     "g0": "xcount.xfront.xg0", "g1": "xcount.xfront.xg1",
     "g2": "xcount.xg2", "g3": "xcount.xg3", "g4": "xcount.xg4", "g5": "xcount.xg5",
@@ -205,7 +208,7 @@ def main():
             text = deck(name, vin, PERIODS_AFTER_RELEASE * period, f"0 {vdd}", ring_initial(startup.seeded_state(count, rng), 0.6, 0.003), vdd)
             jobs.append(("wave_decay_periods", name, text, 0.0, True))
 
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
         results = list(pool.map(lambda job: judge(folder, job[1], job[2], job[3], vdd, job[4]), jobs))
     for (figure, *_), periods in zip(jobs, results):
         figures[figure].append(periods)

@@ -39,6 +39,10 @@ xsampler7 p7 n7 vdd q7 qb7 vdd 0 filca_sampler
 .ic v(p0)=0.7 v(p1)=0.7 v(p2)=0.7 v(p3)=0.7 v(p4)=0 v(p5)=0 v(p6)=0 v(p7)=0
 .ic v(n0)=0 v(n1)=0 v(n2)=0 v(n3)=0 v(n4)=0.7 v(n5)=0.7 v(n6)=0.7 v(n7)=0.7
 
+* The ring's period moves by about 0.4% with the step pattern at the
+* default reltol, which is more than the window's curvature.
+.options reltol=1e-4
+
 .control
 set num_threads=1
 save phi vdd

@@ -46,6 +46,10 @@ xshifter p0 n0 phi pbias vdd 0 filca_level_shifter
 .ic v(p0)=0.7 v(p1)=0.7 v(p2)=0.7 v(p3)=0.7 v(p4)=0 v(p5)=0 v(p6)=0 v(p7)=0
 .ic v(n0)=0 v(n1)=0 v(n2)=0 v(n3)=0 v(n4)=0.7 v(n5)=0.7 v(n6)=0.7 v(n7)=0.7
 
+* The ring's period moves by about 0.4% with the step pattern at the
+* default reltol, which is more than the window's curvature.
+.options reltol=1e-4
+
 .control
 set num_threads=1
 save phi vdd
@@ -85,9 +89,11 @@ set period = $&period
 """
 
 
-def deck(path, settle, counted):
+def deck(path, settle, counted, window_only=False):
     text = HEADER.format(file=path.name, settle=settle, counted=counted, last=counted + 1)
     for name, value in INPUTS:
+        if window_only and not name.startswith("w"):
+            continue
         if value is None:
             source = "let vinput = v(vdd)[0]\nalter vsrc dc = $&vinput"
             label = "at the supply"
@@ -101,7 +107,11 @@ def deck(path, settle, counted):
 
 
 if __name__ == "__main__":
-    decks = {"vco.sp": (SETTLE_PERIODS, COUNTED_PERIODS), "vco_long.sp": (2 * SETTLE_PERIODS, 4 * COUNTED_PERIODS)}
+    decks = {
+        "vco.sp":        (SETTLE_PERIODS, COUNTED_PERIODS),
+        "vco_long.sp":   (2 * SETTLE_PERIODS, 4 * COUNTED_PERIODS),
+        "vco_window.sp": (SETTLE_PERIODS, COUNTED_PERIODS, True),
+    }
     for name in sys.argv[1:] or decks:
         path = ROOT / "benches" / name
         path.write_text(deck(path, *decks[name]))

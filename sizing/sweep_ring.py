@@ -26,7 +26,7 @@ def deck(current, tstop, step):
 {cells}
 vdd vdd 0 {{vdd}}
 itop vdd vr {current}
-xring p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 vr 0 filca_ring
+xring p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 vr 0 0 filca_ring
 {loads}
 .ic v(vr)=0.7 {wave}
 .control
