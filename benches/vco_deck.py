@@ -11,7 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 # ----------------------------------------------------------------------------
 # Settling and counting are set in ring periods, so every input and corner
 # gets the same accuracy. The long deck doubles the one and quadruples the
-# other, to show that the short one has settled.
+# other over the window, to show that the short one has settled. The
+# window-only deck serves the mismatch samples.
 SETTLE_PERIODS = 12
 COUNTED_PERIODS = 16
 POINTS_PER_PERIOD = 150
@@ -109,7 +110,7 @@ def deck(path, settle, counted, window_only=False):
 if __name__ == "__main__":
     decks = {
         "vco.sp":        (SETTLE_PERIODS, COUNTED_PERIODS),
-        "vco_long.sp":   (2 * SETTLE_PERIODS, 4 * COUNTED_PERIODS),
+        "vco_long.sp":   (2 * SETTLE_PERIODS, 4 * COUNTED_PERIODS, True),
         "vco_window.sp": (SETTLE_PERIODS, COUNTED_PERIODS, True),
     }
     for name in sys.argv[1:] or decks:

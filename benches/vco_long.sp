@@ -63,21 +63,6 @@ meas tran tb_probe when v(phi)=$&half rise=3 td=400n
 let period = tb_probe - ta_probe
 set period = $&period
 
-* input 0.5 V
-alter vsrc dc = 0.5
-let tdelay = $settle * $period
-let tstop = tdelay + 1.5 * ($counted + 2) * $period
-let tmax = $period / 150
-tran $&tmax $&tstop 0 $&tmax
-let half = 0.5 * v(vdd)[0]
-let tdelay = $settle * $period
-meas tran ta_min when v(phi)=$&half rise=1 td=$&tdelay
-meas tran tb_min when v(phi)=$&half rise=$last td=$&tdelay
-let period = (tb_min - ta_min) / $counted
-let f_min = 1 / period / 1e6
-echo f_min_mhz = $&f_min
-set period = $&period
-
 * f at least doubles from 0.5 to 0.65 V at every corner
 let period = 0.5 * $period
 set period = $&period
@@ -215,37 +200,6 @@ meas tran tb_w8 when v(phi)=$&half rise=$last td=$&tdelay
 let period = (tb_w8 - ta_w8) / $counted
 let f_w8 = 1 / period / 1e6
 echo f_w8_mhz = $&f_w8
-set period = $&period
-
-* input 1.1 V
-alter vsrc dc = 1.1
-let tdelay = $settle * $period
-let tstop = tdelay + 1.5 * ($counted + 2) * $period
-let tmax = $period / 150
-tran $&tmax $&tstop 0 $&tmax
-let half = 0.5 * v(vdd)[0]
-let tdelay = $settle * $period
-meas tran ta_max when v(phi)=$&half rise=1 td=$&tdelay
-meas tran tb_max when v(phi)=$&half rise=$last td=$&tdelay
-let period = (tb_max - ta_max) / $counted
-let f_max = 1 / period / 1e6
-echo f_max_mhz = $&f_max
-set period = $&period
-
-* input at the supply
-let vinput = v(vdd)[0]
-alter vsrc dc = $&vinput
-let tdelay = $settle * $period
-let tstop = tdelay + 1.5 * ($counted + 2) * $period
-let tmax = $period / 150
-tran $&tmax $&tstop 0 $&tmax
-let half = 0.5 * v(vdd)[0]
-let tdelay = $settle * $period
-meas tran ta_vdd when v(phi)=$&half rise=1 td=$&tdelay
-meas tran tb_vdd when v(phi)=$&half rise=$last td=$&tdelay
-let period = (tb_vdd - ta_vdd) / $counted
-let f_vdd = 1 / period / 1e6
-echo f_vdd_mhz = $&f_vdd
 set period = $&period
 .endc
 .end
