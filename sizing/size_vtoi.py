@@ -46,8 +46,8 @@ WELL_CAP_W, WELL_CAP_L = 5.9, 5.9
 # ----------------------------------------------------------------------------
 REFERENCE_W, REFERENCE_L = 8.0, 2.0
 DIODE_W, DIODE_L = 14.0, 2.0
-COPY_W, COPY_L = 0.42, 2.0      # narrow: lower threshold, gain falls as VSG rises
-COPIES = 69
+COPY_W, COPY_L = 0.6, 2.0       # narrow: lower threshold, gain falls as VSG rises
+COPIES = 48
 LIMITER_W, LIMITER_L = 2.0, 1.0
 
 

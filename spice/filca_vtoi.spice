@@ -17,79 +17,58 @@ xwell     vdd    src    sky130_fd_pr__cap_mim_m3_1   w=5.9   l=5.9  ; stands for
 xrdeg     src    vss    vss    sky130_fd_pr__res_high_po    w=0.35  l=11   ; about 10 kOhm at tt
 
 * mirror, diode and output copies
-* Sixty-nine narrow, long copies over a wide, long diode. The kit gives
+* Forty-eight narrow, long copies over a wide, long diode. The kit gives
 * narrow pfet_01v8_lvt a lower threshold, most at low VSG and cold, so the
 * gain falls across the window and offsets the input device's cubic.
 xpdiode   pbias  pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=14    l=2    ad=4.06   as=4.06   pd=28.58  ps=28.58  ; wide and long, so its threshold sits above the copies'
-xpout0    vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout1    vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout2    vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout3    vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout4    vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout5    vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout6    vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout7    vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout8    vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout9    vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout10   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout11   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout12   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout13   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout14   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout15   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout16   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout17   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout18   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout19   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout20   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout21   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout22   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout23   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout24   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout25   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout26   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout27   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout28   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout29   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout30   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout31   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout32   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout33   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout34   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout35   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout36   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout37   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout38   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout39   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout40   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout41   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout42   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout43   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout44   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout45   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout46   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout47   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout48   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout49   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout50   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout51   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout52   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout53   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout54   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout55   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout56   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout57   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout58   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout59   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout60   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout61   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout62   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout63   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout64   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout65   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout66   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout67   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpout68   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xpout0    vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
+xpout1    vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
+xpout2    vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
+xpout3    vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
+xpout4    vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
+xpout5    vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
+xpout6    vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
+xpout7    vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
+xpout8    vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
+xpout9    vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
+xpout10   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
+xpout11   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
+xpout12   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
+xpout13   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
+xpout14   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
+xpout15   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
+xpout16   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
+xpout17   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
+xpout18   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
+xpout19   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
+xpout20   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
+xpout21   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
+xpout22   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
+xpout23   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
+xpout24   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
+xpout25   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
+xpout26   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
+xpout27   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
+xpout28   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
+xpout29   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
+xpout30   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
+xpout31   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
+xpout32   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
+xpout33   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
+xpout34   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
+xpout35   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
+xpout36   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
+xpout37   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
+xpout38   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
+xpout39   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
+xpout40   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
+xpout41   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
+xpout42   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
+xpout43   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
+xpout44   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
+xpout45   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
+xpout46   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
+xpout47   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
 
 * ceiling
 xpceil    vlim   vlim   vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=2     l=1    ad=0.58   as=0.58   pd=4.58   ps=4.58   ; diode of the limiter
