@@ -2,76 +2,76 @@
 
 ## 1. Design
 
-The input voltage drives one nfet_01v8_lvt (W/L 2/6 um, body on source) degenerated to ground by a
-res_high_po of 0.35 x 40 um (about 38 kOhm at tt). Its drain current, plus a bleed mirrored from IREF,
-flows into a pfet_01v8_lvt diode (6/1 um). Three copies of the diode feed the ring rail, so ITOP is three
-times the diode current. The diode and its copies share a source node fed from vdd through a
-pfet_01v8_lvt limiter that is twelve times the width of a diode carrying 4 uA from IREF, which caps the
-mirror near 48 uA and sets the ceiling of DR-6. The ring stage uses nfet_01v8_lvt and pfet_01v8_lvt
-inverters (2/0.5 and 4/0.5 um) with a weak cross-coupled latch.
+The input voltage drives one nfet_01v8_lvt (W/L 5.5/20 um, one finger, body on source in an isolated p-well
+inside a deep n-well) degenerated to ground by a res_high_po of 0.35 x 11 um (about 10 kOhm at tt). The
+well's junction to the deep n-well loads the source (about 74 fF at tt, see the note on the deep n-well
+junction). The drain current, plus a bleed mirrored from IREF, flows into a pfet_01v8_lvt diode of 14/2 um.
+Forty-eight pfet_01v8_lvt copies of 0.6/2 um feed the ring rail. The kit gives narrow pfet_01v8_lvt a lower
+threshold, most at low VSG and in the cold, so the mirror's gain falls across the window and falls most at
+ss_cold, where the input device expands most. The diode and its copies share a source node fed from vdd
+through a pfet_01v8_lvt limiter thirty times the width of a diode carrying 4 uA from IREF. The ring stage
+uses regular-threshold nfet_01v8 inverter NMOS (2/0.5 um), which raise VR and put the ring's compression step
+inside the window at ss_cold, with pfet_01v8_lvt inverter PMOS (4/0.5 um) and a weak cross-coupled latch.
 
-The chosen values are listed below.
+The chosen values are listed below. sizing/size_vtoi.py and sizing/size_ring.py hold them.
 
 | Quantity | Value |
 |---|---|
-| input device | nfet_01v8_lvt, W 2 um, L 6 um |
-| degeneration | res_high_po, W 0.35 um, L 40 um |
-| bleed | nfet_01v8 W 0.42 um, L 7 um from the 10 uA diode, 0.13 uA (ss_cold) to 0.29 uA (ff_hot) |
-| mirror gain | 3.2 (three unit copies over a 5.625 um diode) |
-| ceiling | 12 x 4 uA through the limiter, shared by diode and copies |
-| ITOP at tt, 0.8 V | 9.1 uA |
+| input device | nfet_01v8_lvt, W 5.5 um, L 20 um, one finger |
+| isolated p-well | 9.5 x 24.58 um drawn (233.5 um2, 68.2 um) |
+| degeneration | res_high_po, W 0.35 um, L 11 um |
+| bleed | nfet_01v8 W 0.42 um, L 14 um from the 10 uA diode |
+| mirror | diode 14/2 um, forty-eight copies of 0.6/2 um, pfet_01v8_lvt |
+| ceiling | pfet_01v8_lvt limiter 60/1 um over a 2/1 um diode carrying 4 uA |
+| ring inverters | nfet_01v8 2/0.5 um, pfet_01v8_lvt 4/0.5 um |
+| ring latch | nfet_01v8_lvt 0.42/1.5 um, pfet_01v8_lvt 0.42/0.5 um |
 
 ## 2. Checks
 
-Every check of the plan is listed here at each corner. Frequencies come from the vco testbench
-(filca_vtoi, the ring, the level shifter, seven dummies and eight idle samplers, VIN through a 10 kOhm
-res_high_po), currents from sizing/sweep_vtoi.py with the rail held at 0.7 V.
+Every check of the plan is listed here at each corner. The figures come from the vco testbench at commit
+86310d5 (`signoff sim signoff/filca.toml vco --corner C -j 1`, schematic), with the bench counting sixteen
+periods after twelve at reltol 1e-4.
 
 | Check | Budget | tt | ss_cold | ff_hot | Result |
 |---|---|---|---|---|---|
-| f at 0.5 V, ff_hot | at most 11 MHz | | | 11.35 MHz | unmet |
-| f at 0.5 V, ss_cold | at least 2.5 MHz | | 3.46 MHz | | met |
-| f at 1.1 V, ss_cold | at least 52 MHz | | 51.55 MHz | | unmet |
-| f at 1.1 V, ff_hot | at most 115 MHz | | | 64.40 MHz | met |
-| ITOP ratio, 0.5 V ff_hot to 0.8 V tt | at most 0.30 | | | 0.282 (gain 3) | met |
-| f at VIN = VDD | under 128 MHz | 72.80 MHz | 61.61 MHz | 72.77 MHz | met |
-| f at 0.5 V (specification) | 2 to 12 MHz | 7.93 MHz | 3.46 MHz | 11.35 MHz | met |
-| f at 1.1 V (specification) | 50 to 120 MHz | 62.33 MHz | 51.55 MHz | 64.40 MHz | met |
-| HD2, 0.65 to 0.95 V | at most -50 dBc | -45.3 dBc | -34.5 dBc | -43.7 dBc | unmet |
-| HD3, 0.65 to 0.95 V | at most -56 dBc | -50.4 dBc | -44.2 dBc | -56.6 dBc | unmet at tt and ss_cold |
+| f at 0.5 V (specification) | 2 to 12 MHz | 7.449 MHz | 3.793 MHz | 10.539 MHz | met |
+| f at 1.1 V (specification) | 50 to 120 MHz | 62.17 MHz | 59.18 MHz | 60.91 MHz | met |
+| f at 0.5 V, ff_hot | at most 11 MHz | | | 10.539 MHz | met |
+| f at 0.5 V, ss_cold | at least 2.5 MHz | | 3.793 MHz | | met |
+| f at 1.1 V, ss_cold | at least 52 MHz | | 59.18 MHz | | met |
+| f at 1.1 V, ff_hot | at most 115 MHz | | | 60.91 MHz | met |
+| f at VIN = VDD | under 128 MHz, above f at 1.1 V | 104.97 MHz | 80.83 MHz | 108.27 MHz | met |
+| HD2, 0.65 to 0.95 V | at most -50 dBc | -60.04 dBc | -52.00 dBc | -53.70 dBc | met |
+| HD3, 0.65 to 0.95 V | at most -56 dBc | -58.23 dBc | -53.96 dBc | -62.95 dBc | unmet at ss_cold |
+| SNDR, static-curve estimate | | 56.03 dB | 49.86 dB | 53.21 dB | estimate |
 
-The frequencies, HD2 and HD3 above come from the vco testbench in the CI run of commit c23c167 (`signoff run
-signoff/filca.toml` on a clean clone), with the ring's clear devices and the mirror gain of 3.2. They are from
-the schematic. The clear devices first pulled f at 1.1 V on ss_cold to 49.77 MHz, under the specification's
-50 MHz, which the higher mirror gain restored. The ITOP ratio is from the V-to-I sweep at the earlier gain of
-3, and the ratio does not depend on the gain.
-
-The ITOP ratio is the diode current ratio, because the bleed flows through the diode and the mirror
-copies it: ITOP is 2.58 uA at 0.5 V on ff_hot and 9.14 uA at 0.8 V on tt.
+The SNDR estimate is printed by benches/vco_post.py from the cubic fit of the window alone (a -6 dBFS sine
+near 2 kHz, 16384 samples at 1 MS/s, the phase quantised to 1/16 of a period, no noise). It is not the sndr
+row, which needs the behavioural model.
 
 ## 3. Window frequencies
 
-The nine window frequencies from the vco testbench are given below (MHz).
+The nine window frequencies from the same runs are given below (MHz).
 
 | VIN (V) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 0.6500 | 20.078 | 11.616 | 23.865 |
-| 0.6875 | 23.599 | 14.551 | 27.249 |
-| 0.7250 | 27.183 | 17.662 | 30.694 |
-| 0.7625 | 30.752 | 20.896 | 34.091 |
-| 0.8000 | 34.330 | 24.199 | 37.510 |
-| 0.8375 | 37.865 | 27.537 | 40.874 |
-| 0.8750 | 41.338 | 30.904 | 44.119 |
-| 0.9125 | 44.763 | 34.274 | 47.411 |
-| 0.9500 | 48.180 | 37.629 | 50.672 |
+| 0.6500 | 19.966 | 14.982 | 22.548 |
+| 0.6875 | 23.455 | 18.610 | 25.709 |
+| 0.7250 | 26.981 | 22.296 | 28.890 |
+| 0.7625 | 30.521 | 26.018 | 32.085 |
+| 0.8000 | 34.069 | 29.753 | 35.289 |
+| 0.8375 | 37.617 | 33.493 | 38.498 |
+| 0.8750 | 41.162 | 37.231 | 41.711 |
+| 0.9125 | 44.702 | 40.957 | 44.925 |
+| 0.9500 | 48.227 | 44.672 | 48.134 |
 
-At ss_cold the slope rises by about 14% across the window, because the input device sits about 0.1 V
-above its threshold at the window's bottom and the ring compresses less there. At tt and ff_hot the ring
-compresses slightly more than the input device expands, and the slope falls by about 4%.
+At ss_cold the slope rises from 96.7 to 99.7 MHz/V over the lower half of the window and falls to 99.1 MHz/V
+at its top, a cubic of -0.35 /V2 against the linear term, which sets HD3 there. The input device still
+comes out of cut-off at the window's bottom.
 
 ## 4. Linearity attempts
 
-Each attempt below composed a V-to-I sweep with a ring frequency sweep at the three corners, before the
+The first four attempts composed a V-to-I sweep with a ring frequency sweep at the three corners, before the
 ring was committed. The sweeps had the form of sizing/sweep_vtoi.py and sizing/sweep_ring.py, with the
 drain of the input device held at 1 V and the mirror taken as ideal. The figures are HD2 at tt, ss_cold and ff_hot, and the change of slope across the
 window (positive is expansive).
@@ -84,13 +84,11 @@ window (positive is expansive).
 | 4 | n 2/0.5 um, p 4/0.5 um | 2/4 um, 38 kOhm, ratio 3 | -42.0 / -40.6 / -43.5 dBc | -6 / +7 / -5% |
 
 Attempt 3 also stalls on ff_hot below 1.5 uA, where the leakage of the short ring takes the whole rail
-current, so it was dropped. Attempt 4 became the committed ring. On the whole testbench it gives the
-figures of section 2.
+current, so it was dropped. Attempt 4 became the ring of commit c23c167, which gave HD2 of -45.3 / -34.5 /
+-43.7 dBc and HD3 of -50.4 / -44.2 / -56.6 dBc on the whole testbench (CI run of that commit). In every one
+of these the slope change at ss_cold lay 10 to 13% above that at tt and ff_hot.
 
-In every attempt the slope change at ss_cold lies 10 to 13% above that at tt and ff_hot. The ring's
-compression falls at ss_cold while the input device's expansion rises, so an nfet_01v8_lvt ring at these
-densities does not track the input device closely enough. HD2 and HD3 stay unmet at ss_cold, and the
-architecture must be reviewed again for this row.
+ATTEMPTS
 
 ## 5. Runs
 
