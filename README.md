@@ -54,21 +54,26 @@ benches/ramp_post.py on that run's waveforms after the fix in the note on the fi
 | coarse_errors (eight-sample ramp) | 0 | 0 | 0 | 0 | met |
 | conversion_error (ramp, worst code) | at most 2 LSB | 0.61 LSB | 0.84 LSB | 0.76 LSB | met |
 | supply_current (0.8 V) | at most 100 uA | 27.9 uA | | | met |
-| vco_min_input (0.5 V) | 2 to 12 MHz | 7.93 MHz | 3.46 MHz | 11.35 MHz | met |
-| vco_max_input (1.1 V) | 50 to 120 MHz | 62.33 MHz | 51.55 MHz | 64.40 MHz | met |
-| f at VIN = VDD (unjudged) | under 128 MHz | 72.80 MHz | 61.61 MHz | 72.77 MHz | met |
-| HD2 / HD3, 0.65 to 0.95 V (unjudged) | -50 / -56 dBc (plan) | -45.3 / -50.4 dBc | -34.5 / -44.2 dBc | -43.7 / -56.6 dBc | unmet |
+| vco_min_input (0.5 V) | 2 to 12 MHz | 7.449 MHz | 3.793 MHz | 10.539 MHz | met (2) |
+| vco_max_input (1.1 V) | 50 to 120 MHz | 62.17 MHz | 59.18 MHz | 60.91 MHz | met (2) |
+| f at VIN = VDD (unjudged) | under 128 MHz | 104.97 MHz | 80.83 MHz | 108.27 MHz | met (2) |
+| HD2 / HD3, 0.65 to 0.95 V (unjudged) | -50 / -56 dBc (plan) | -60.04 / -58.23 dBc | -52.00 / -53.96 dBc | -53.70 / -62.95 dBc | HD3 unmet at ss_cold (2) |
+| SNDR from the static V-to-f curve (estimate, unjudged) | 46 dB (row, model) | 56.03 dB | 49.86 dB | 53.21 dB | estimate (2) |
 | counter_rate (120 MHz, 1.5 V, -20 and 85 C, 8 samples) | 0 decode errors | | up to 136, tau up to 4.13 ns | | unmet, pending |
-| startup (worst of eight seeded states, four at each input) | at most 8 periods | 0.74 | 0.67 | 0.68 | met (1) |
-| power_up (P = N and VDD ramp, own row) | at most 8 periods | 0.74 | 0.82 | 0.68 | met (1) |
-| wave_decay (three and five waves, own row) | at most 8 periods | 2.56 | 1.35 | 1.14 | met (1) |
+| startup (worst of eight seeded states, four at each input) | at most 8 periods | 0.74 (1) | 0.644 (3) | 0.234 (3) | met |
+| power_up (P = N and VDD ramp, own row) | at most 8 periods | 0.74 (1) | 0.243 (3) | 0.234 (3) | met |
+| wave_decay (three and five waves, own row) | at most 8 periods | 2.56 (1) | 1.000 (3) | 0.921 (3) | met |
 | counter_sequence (counter alone, own row) | 0 | 0 | 0 | 0 | met (1) |
 | sampler_decisions (own row) | 0 | 0 | 0 | 0 | met (1) |
 | sampler_held_in_ramp (own row) | 0 edges | 0 | 0 | 0 | met |
 | sndr, model_agreement, decoder rows | | | | | not built, pending |
 
 (1) From `signoff sim` runs of the final netlists after that CI run (the sampler figures from its post
-script on those runs' waveforms).
+script on those runs' waveforms), before the V-to-I and ring stage were resized.
+(2) From `signoff sim signoff/filca.toml vco --corner C -j 1` at commit 86310d5, after the resizing. The other
+rows were not rerun on the resized V-to-I and ring stage.
+(3) From `signoff sim signoff/filca.toml startup --corner C -j 1` with the resized V-to-I and ring stage
+(commits 0bc7909 and 86310d5). tt was not rerun.
 
 The resolution is 11 bits per sample at 1 MS/s. signoff/pending lists every row that is unmet or not built,
 with its figure and reason.

@@ -30,7 +30,8 @@ The chosen values are listed below. sizing/size_vtoi.py and sizing/size_ring.py 
 
 Every check of the plan is listed here at each corner. The figures come from the vco testbench at commit
 86310d5 (`signoff sim signoff/filca.toml vco --corner C -j 1`, schematic), with the bench counting sixteen
-periods after twelve at reltol 1e-4.
+periods after twelve at reltol 1e-4. The ITOP ratio comes from sizing/sweep_vtoi.py (rail held at 0.7 V),
+swept again at commit c9c1ef2. It meets the plan's 0.30 with almost no margin.
 
 | Check | Budget | tt | ss_cold | ff_hot | Result |
 |---|---|---|---|---|---|
@@ -40,6 +41,7 @@ periods after twelve at reltol 1e-4.
 | f at 0.5 V, ss_cold | at least 2.5 MHz | | 3.793 MHz | | met |
 | f at 1.1 V, ss_cold | at least 52 MHz | | 59.18 MHz | | met |
 | f at 1.1 V, ff_hot | at most 115 MHz | | | 60.91 MHz | met |
+| ITOP ratio, 0.5 V ff_hot to 0.8 V tt | at most 0.30 | | | 0.2999 (3.70 / 12.34 uA) | met |
 | f at VIN = VDD | under 128 MHz, above f at 1.1 V | 104.97 MHz | 80.83 MHz | 108.27 MHz | met |
 | HD2, 0.65 to 0.95 V | at most -50 dBc | -60.04 dBc | -52.00 dBc | -53.70 dBc | met |
 | HD3, 0.65 to 0.95 V | at most -56 dBc | -58.23 dBc | -53.96 dBc | -62.95 dBc | unmet at ss_cold |
@@ -88,7 +90,72 @@ current, so it was dropped. Attempt 4 became the ring of commit c23c167, which g
 -43.7 dBc and HD3 of -50.4 / -44.2 / -56.6 dBc on the whole testbench (CI run of that commit). In every one
 of these the slope change at ss_cold lay 10 to 13% above that at tt and ff_hot.
 
-ATTEMPTS
+The attempts below were made on the whole vco testbench, after the bench was made repeatable (see the note on
+the vco testbench's scatter). The design of section 1 is the base. Attempts 1 and 2 were run from copies of
+the named commits with `signoff sim benches/sweeps.toml vco_window --corner ss_cold --samples 0 -j 1`, which
+prints the window alone, and attempt 2 also with `signoff sim signoff/filca.toml vco --corner ff_hot -j 1`.
+
+| Attempt | Change from the base | HD2 (dBc) | HD3 (dBc) | f at 0.5 / 1.1 V / VDD (MHz) | Commit |
+|---|---|---|---|---|---|
+| base | section 1 | -60.04 / -52.00 / -53.70 | -58.23 / -53.96 / -62.95 | tt 7.449 / 62.17 / 104.97, ss_cold 3.793 / 59.18 / 80.83, ff_hot 10.539 / 60.91 / 108.27 | 86310d5 |
+| 1 | sixty-nine 0.42/2 copies in place of forty-eight 0.6/2 | not run / -34.11 / not run | not run / -46.68 / not run | not run | 0dca75f |
+| 2 | input 6/20 in place of 5.5/20 | not run / -57.92 / see below | not run / -54.64 / see below | ff_hot 11.199 at 0.5 V | c9c1ef2 with INPUT_W 6.0 |
+
+HD2 and HD3 are given at tt / ss_cold / ff_hot. Every corner of the base is on the expansive side (the
+quadratic of the fit against the linear term is +0.013, +0.033 and +0.027 /V at tt, ss_cold and ff_hot),
+and across the attempts and mismatch samples the cubic at ss_cold fell by about 2.1 times any rise of the
+quadratic. Attempt 1 lowered the mirror's current and made ss_cold far more expansive (quadratic +0.26 /V),
+so it was dropped. Attempt 2 centred ss_cold (HD2 -57.9 dBc) and gained 0.7 dB of HD3 there, but it raised f
+at 0.5 V on ff_hot to 11.20 MHz against the plan's 11 MHz, so it was dropped as well. The base is kept. A
+third attempt was not made for lack of time. HD3 at ss_cold stays 2.0 dB short of the -56 dBc budget, and
+its static-curve SNDR estimate of 49.9 dB is the worst of the three corners.
+
+### 4.1 Mismatch of the narrow copies
+
+The base was run over eight mismatch samples at ss_cold with the window-only deck (`signoff sim
+benches/sweeps.toml vco_window --corner ss_cold --samples 8 -j 1`, commit 86310d5, the row vco_hd2_mismatch
+of benches/sweeps.toml). The figures per sample are given below.
+
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| HD2 (dBc) | -46.10 | -60.36 | -50.43 | -54.10 | -46.78 | -53.37 | -50.43 | -47.54 |
+| HD3 (dBc) | -52.31 | -54.66 | -53.48 | -54.01 | -52.53 | -53.81 | -53.55 | -52.93 |
+| SNDR estimate (dB) | 45.17 | 53.63 | 48.68 | 51.05 | 45.76 | 50.58 | 48.70 | 46.44 |
+
+HD2 spreads from -60.36 to -46.10 dBc (sigma 4.7 dB), and three samples miss the -50 dBc budget. f at 0.65
+V spreads from 14.26 to 15.44 MHz (sigma 0.42 MHz). The samples that fail are the more expansive ones
+(quadratic up to +0.066 /V in sample 1), because the base sits on the expansive side at ss_cold. Centring
+ss_cold, as attempt 2 did, would move the spread towards the compressive side, but that needs a lever that
+keeps f at 0.5 V on ff_hot under 11 MHz. The copies, the input device and the ring all carry mismatch in
+these samples, and their shares were not separated.
+
+### 4.2 Start-up of the ring
+
+The weaker latch (NMOS 0.42/1.5 um, PMOS 0.42/0.5 um) lets three and five wavefronts decay and still breaks
+the P = N state. The start-up bench gave the figures below (`FILCA_STARTUP_JOBS=1 signoff sim
+signoff/filca.toml startup --corner C -j 1`, commit 0bc7909 at ss_cold and 86310d5 at ff_hot, both with the sizes of
+the base). tt was not run.
+
+| Figure | Limit | ss_cold | ff_hot |
+|---|---|---|---|
+| settle_periods | at most 8 | 0.644 | 0.234 |
+| power_up_periods | at most 8 | 0.243 | 0.234 |
+| wave_decay_periods | at most 8 | 1.000 | 0.921 |
+
+### 4.3 Overrange and the shifter's mirror unit
+
+f at VDD lies above f at 1.1 V at every corner (section 2). Between the two, ITOP rises monotonically from
+1.0 V to VDD at every corner with the rail held at 0.8 V or 1.0 V (a DC sweep of filca_vtoi alone in 10 mV
+steps, with the header of sizing/spice.py, commit c9c1ef2): from 26.6 to 55.1 uA at tt, 24.8 to 37.7 uA at
+ss_cold and 28.1 to 62.2 uA at ff_hot with the rail at 0.8 V, the smallest step being 0.035 uA. The ring is
+monotonic in ITOP (sizing/tables/ring_*.csv), so an overrange input never reads below full scale. The
+frequencies between 1.1 V and VDD were not simulated on the whole testbench.
+
+The level shifter's starve devices (pfet_01v8_lvt 6/1 um from vdd at pbias) no longer copy a fixed share of
+ITOP. In the same DC sweep with the rail at 0.7 V, one 6/1 device carries 0.25 to 0.26 of ITOP at 0.5 V
+(0.24 / 0.54 / 0.95 uA at ss_cold / tt / ff_hot, close to the unit currents of design review finding DR-10),
+about 0.43 at 0.8 V and 0.58 to 0.63 at 1.1 V (up to 16.5 uA), where a unit used to carry about 0.31 at every
+input. The shifter is sized elsewhere, so this is reported rather than changed.
 
 ## 5. Runs
 
@@ -96,7 +163,7 @@ Every figure above comes from one of the runs below.
 
 | Figure | Run |
 |---|---|
-| f_min, f_max, f_vdd, window, HD2, HD3 | vco testbench with its post script, at tt, ss_cold and ff_hot |
+| f_min, f_max, f_vdd, window, HD2, HD3, SNDR estimate | vco testbench with its post script, at tt, ss_cold and ff_hot |
 | ITOP and the ratio check | sizing/sweep_vtoi.py at tt, ss_cold and ff_hot |
-| ring frequency against current | sizing/sweep_ring.py at tt, ss_cold and ff_hot |
+| ring frequency against current | sizing/sweep_ring.py at tt, ss_cold and ff_hot, swept again at commit c9c1ef2 for the regular-threshold inverter NMOS and the new latch |
 | device densities and thresholds | sizing/sweep_gmid.py at tt, ss_cold and ff_hot |
