@@ -19,7 +19,7 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 # Frequency plan
 # ----------------------------------------------------------------------------
 IREF = 10e-6
-BLEED = 0.0525e-6               # by length ratio, at the kit's longest nfet_01v8
+BLEED = 0.0375e-6               # by length ratio
 CEILING_REFERENCE = 4e-6        # through the limiter's diode
 CEILING_RATIO = 30              # limiter against its diode, stays above ITOP at VDD
 
