@@ -19,7 +19,7 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 # Frequency plan
 # ----------------------------------------------------------------------------
 IREF = 10e-6
-BLEED = 0.075e-6                # by length ratio, about half the earlier bleed
+BLEED = 0.0525e-6               # by length ratio, at the kit's longest nfet_01v8
 CEILING_REFERENCE = 4e-6        # through the limiter's diode
 CEILING_RATIO = 30              # limiter against its diode, stays above ITOP at VDD
 
@@ -28,7 +28,7 @@ CEILING_RATIO = 30              # limiter against its diode, stays above ITOP at
 # ----------------------------------------------------------------------------
 # One wide finger at the kit's longest L expands least at ss_cold, and the
 # smaller resistor puts the three corners' slopes together.
-INPUT_W, INPUT_L = 5.5, 20.0
+INPUT_W, INPUT_L = 6.0, 20.0
 DEGENERATION_W, DEGENERATION_L = 0.35, 11.0
 
 # Isolated p-well of the input device, drawn around its diffusion

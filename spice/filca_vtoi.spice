@@ -5,14 +5,14 @@
 
 * reference and its copies
 xnref     iref   iref   vss    vss    sky130_fd_pr__nfet_01v8      w=8     l=2    ad=2.32   as=2.32   pd=16.58  ps=16.58  ; long, for matching of the small copies
-xnbleed   pbias  iref   vss    vss    sky130_fd_pr__nfet_01v8      w=0.42  l=14   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; long channel, keeps the ring running near cut-off
+xnbleed   pbias  iref   vss    vss    sky130_fd_pr__nfet_01v8      w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; long channel, keeps the ring running near cut-off
 xnceil    vlim   iref   vss    vss    sky130_fd_pr__nfet_01v8      w=3.2   l=2    ad=0.928  as=0.928  pd=6.98   ps=6.98   ; 4 uA into the ceiling diode
 
 * input and degeneration
 * The input device sits in its own p-well inside a deep n-well, so its body
 * can follow its source. The well's junction to the deep n-well loads src,
 * and a MIM capacitor of the same value stands for it (see size_vtoi.py).
-xin       pbias  vin    src    src    sky130_fd_pr__nfet_01v8_lvt  w=5.5   l=20   ad=1.595  as=1.595  pd=11.58  ps=11.58  ; isolated p-well in deep n-well, body on source
+xin       pbias  vin    src    src    sky130_fd_pr__nfet_01v8_lvt  w=6     l=20   ad=1.74   as=1.74   pd=12.58  ps=12.58  ; isolated p-well in deep n-well, body on source
 xwell     vdd    src    sky130_fd_pr__cap_mim_m3_1   w=5.9   l=5.9  ; stands for the p-well to deep n-well junction
 xrdeg     src    vss    vss    sky130_fd_pr__res_high_po    w=0.35  l=11   ; about 10 kOhm at tt
 

@@ -54,11 +54,11 @@ benches/ramp_post.py on that run's waveforms after the fix in the note on the fi
 | coarse_errors (eight-sample ramp) | 0 | 0 | 0 | 0 | met |
 | conversion_error (ramp, worst code) | at most 2 LSB | 0.61 LSB | 0.84 LSB | 0.76 LSB | met |
 | supply_current (0.8 V) | at most 100 uA | 27.9 uA | | | met |
-| vco_min_input (0.5 V) | 2 to 12 MHz | 7.449 MHz | 3.793 MHz | 10.539 MHz | met (2) |
-| vco_max_input (1.1 V) | 50 to 120 MHz | 62.17 MHz | 59.18 MHz | 60.91 MHz | met (2) |
-| f at VIN = VDD (unjudged) | under 128 MHz | 104.97 MHz | 80.83 MHz | 108.27 MHz | met (2) |
-| HD2 / HD3, 0.65 to 0.95 V (unjudged) | -50 / -56 dBc (plan) | -60.04 / -58.23 dBc | -52.00 / -53.96 dBc | -53.70 / -62.95 dBc | HD3 unmet at ss_cold (2) |
-| SNDR from the static V-to-f curve (estimate, unjudged) | 46 dB (row, model) | 56.03 dB | 49.86 dB | 53.21 dB | estimate (2) |
+| vco_min_input (0.5 V) | 2 to 12 MHz | 7.604 MHz | 3.743 MHz | 10.909 MHz | met (2) |
+| vco_max_input (1.1 V) | 50 to 120 MHz | 64.50 MHz | 61.25 MHz | 63.42 MHz | met (2) |
+| f at VIN = VDD (unjudged) | under 128 MHz | 106.10 MHz | 82.39 MHz | 108.74 MHz | met (2) |
+| HD2 / HD3, 0.65 to 0.95 V (unjudged) | -50 / -56 dBc (plan) | -67.11 / -59.26 dBc | -61.94 / -55.28 dBc | -63.59 / -64.13 dBc | HD3 unmet at ss_cold (2) |
+| SNDR from the static V-to-f curve (estimate, unjudged) | 46 dB (row, model) | 58.60 dB | 54.43 dB | 60.84 dB | estimate (2) |
 | counter_rate (120 MHz, 1.5 V, -20 and 85 C, 8 samples) | 0 decode errors | | up to 136, tau up to 4.13 ns | | unmet, pending |
 | startup (worst of eight seeded states, four at each input) | at most 8 periods | 0.74 (1) | 0.644 (3) | 0.234 (3) | met |
 | power_up (P = N and VDD ramp, own row) | at most 8 periods | 0.74 (1) | 0.243 (3) | 0.234 (3) | met |
@@ -70,10 +70,10 @@ benches/ramp_post.py on that run's waveforms after the fix in the note on the fi
 
 (1) From `signoff sim` runs of the final netlists after that CI run (the sampler figures from its post
 script on those runs' waveforms), before the V-to-I and ring stage were resized.
-(2) From `signoff sim signoff/filca.toml vco --corner C -j 1` at commit 86310d5, after the resizing. The other
+(2) From `signoff sim signoff/filca.toml vco --corner C -j 1` on the sizes of commit 7e0349a, after the resizing. The other
 rows were not rerun on the resized V-to-I and ring stage.
 (3) From `signoff sim signoff/filca.toml startup --corner C -j 1` with the resized V-to-I and ring stage
-(commits 0bc7909 and 86310d5). tt was not rerun.
+(commits 0bc7909 and 86310d5, input 5.5/20 and bleed 0.42/14, the ring as now). tt was not rerun.
 
 The resolution is 11 bits per sample at 1 MS/s. signoff/pending lists every row that is unmet or not built,
 with its figure and reason.

@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The input voltage drives one nfet_01v8_lvt (W/L 5.5/20 um, one finger, body on source in an isolated p-well
+The input voltage drives one nfet_01v8_lvt (W/L 6/20 um, one finger, body on source in an isolated p-well
 inside a deep n-well) degenerated to ground by a res_high_po of 0.35 x 11 um (about 10 kOhm at tt). The
 well's junction to the deep n-well loads the source (about 74 fF at tt, see the note on the deep n-well
 junction). The drain current, plus a bleed mirrored from IREF, flows into a pfet_01v8_lvt diode of 14/2 um.
@@ -17,10 +17,10 @@ The chosen values are listed below. sizing/size_vtoi.py and sizing/size_ring.py 
 
 | Quantity | Value |
 |---|---|
-| input device | nfet_01v8_lvt, W 5.5 um, L 20 um, one finger |
-| isolated p-well | 9.5 x 24.58 um drawn (233.5 um2, 68.2 um) |
+| input device | nfet_01v8_lvt, W 6 um, L 20 um, one finger |
+| isolated p-well | 10 x 24.58 um drawn (245.8 um2, 69.2 um) |
 | degeneration | res_high_po, W 0.35 um, L 11 um |
-| bleed | nfet_01v8 W 0.42 um, L 14 um from the 10 uA diode |
+| bleed | nfet_01v8 W 0.42 um, L 20 um from the 10 uA diode |
 | mirror | diode 14/2 um, forty-eight copies of 0.6/2 um, pfet_01v8_lvt |
 | ceiling | pfet_01v8_lvt limiter 60/1 um over a 2/1 um diode carrying 4 uA |
 | ring inverters | nfet_01v8 2/0.5 um, pfet_01v8_lvt 4/0.5 um |
@@ -28,24 +28,24 @@ The chosen values are listed below. sizing/size_vtoi.py and sizing/size_ring.py 
 
 ## 2. Checks
 
-Every check of the plan is listed here at each corner. The figures come from the vco testbench at commit
-86310d5 (`signoff sim signoff/filca.toml vco --corner C -j 1`, schematic), with the bench counting sixteen
-periods after twelve at reltol 1e-4. The ITOP ratio comes from sizing/sweep_vtoi.py (rail held at 0.7 V),
-swept again at commit c9c1ef2. It meets the plan's 0.30 with almost no margin.
+Every check of the plan is listed here at each corner. The figures come from the vco testbench on a copy of
+commit 7e0349a, which holds the sizes of section 1 (`signoff sim signoff/filca.toml vco --corner C -j 1`,
+schematic), with the bench counting sixteen periods after twelve at reltol 1e-4. The ITOP ratio comes from
+sizing/sweep_vtoi.py (rail held at 0.7 V) on the same sizes.
 
 | Check | Budget | tt | ss_cold | ff_hot | Result |
 |---|---|---|---|---|---|
-| f at 0.5 V (specification) | 2 to 12 MHz | 7.449 MHz | 3.793 MHz | 10.539 MHz | met |
-| f at 1.1 V (specification) | 50 to 120 MHz | 62.17 MHz | 59.18 MHz | 60.91 MHz | met |
-| f at 0.5 V, ff_hot | at most 11 MHz | | | 10.539 MHz | met |
-| f at 0.5 V, ss_cold | at least 2.5 MHz | | 3.793 MHz | | met |
-| f at 1.1 V, ss_cold | at least 52 MHz | | 59.18 MHz | | met |
-| f at 1.1 V, ff_hot | at most 115 MHz | | | 60.91 MHz | met |
-| ITOP ratio, 0.5 V ff_hot to 0.8 V tt | at most 0.30 | | | 0.2999 (3.70 / 12.34 uA) | met |
-| f at VIN = VDD | under 128 MHz, above f at 1.1 V | 104.97 MHz | 80.83 MHz | 108.27 MHz | met |
-| HD2, 0.65 to 0.95 V | at most -50 dBc | -60.04 dBc | -52.00 dBc | -53.70 dBc | met |
-| HD3, 0.65 to 0.95 V | at most -56 dBc | -58.23 dBc | -53.96 dBc | -62.95 dBc | unmet at ss_cold |
-| SNDR, static-curve estimate | | 56.03 dB | 49.86 dB | 53.21 dB | estimate |
+| f at 0.5 V (specification) | 2 to 12 MHz | 7.604 MHz | 3.743 MHz | 10.909 MHz | met |
+| f at 1.1 V (specification) | 50 to 120 MHz | 64.50 MHz | 61.25 MHz | 63.42 MHz | met |
+| f at 0.5 V, ff_hot | at most 11 MHz | | | 10.909 MHz | met |
+| f at 0.5 V, ss_cold | at least 2.5 MHz | | 3.743 MHz | | met |
+| f at 1.1 V, ss_cold | at least 52 MHz | | 61.25 MHz | | met |
+| f at 1.1 V, ff_hot | at most 115 MHz | | | 63.42 MHz | met |
+| ITOP ratio, 0.5 V ff_hot to 0.8 V tt | at most 0.30 | | | 0.295 (3.83 / 12.99 uA) | met |
+| f at VIN = VDD | under 128 MHz, above f at 1.1 V | 106.10 MHz | 82.39 MHz | 108.74 MHz | met |
+| HD2, 0.65 to 0.95 V | at most -50 dBc | -67.11 dBc | -61.94 dBc | -63.59 dBc | met |
+| HD3, 0.65 to 0.95 V | at most -56 dBc | -59.26 dBc | -55.28 dBc | -64.13 dBc | unmet at ss_cold |
+| SNDR, static-curve estimate | | 58.60 dB | 54.43 dB | 60.84 dB | estimate |
 
 The SNDR estimate is printed by benches/vco_post.py from the cubic fit of the window alone (a -6 dBFS sine
 near 2 kHz, 16384 samples at 1 MS/s, the phase quantised to 1/16 of a period, no noise). It is not the sndr
@@ -57,19 +57,18 @@ The nine window frequencies from the same runs are given below (MHz).
 
 | VIN (V) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 0.6500 | 19.966 | 14.982 | 22.548 |
-| 0.6875 | 23.455 | 18.610 | 25.709 |
-| 0.7250 | 26.981 | 22.296 | 28.890 |
-| 0.7625 | 30.521 | 26.018 | 32.085 |
-| 0.8000 | 34.069 | 29.753 | 35.289 |
-| 0.8375 | 37.617 | 33.493 | 38.498 |
-| 0.8750 | 41.162 | 37.231 | 41.711 |
-| 0.9125 | 44.702 | 40.957 | 44.925 |
-| 0.9500 | 48.227 | 44.672 | 48.134 |
+| 0.6500 | 20.868 | 15.708 | 23.597 |
+| 0.6875 | 24.505 | 19.491 | 26.904 |
+| 0.7250 | 28.168 | 23.316 | 30.226 |
+| 0.7625 | 31.844 | 27.165 | 33.557 |
+| 0.8000 | 35.519 | 31.027 | 36.892 |
+| 0.8375 | 39.190 | 34.886 | 40.228 |
+| 0.8750 | 42.854 | 38.735 | 43.563 |
+| 0.9125 | 46.505 | 42.573 | 46.895 |
+| 0.9500 | 50.143 | 46.391 | 50.221 |
 
-At ss_cold the slope rises from 96.7 to 99.7 MHz/V over the lower half of the window and falls to 99.1 MHz/V
-at its top, a cubic of -0.35 /V2 against the linear term, which sets HD3 there. The input device still
-comes out of cut-off at the window's bottom.
+At ss_cold the slope rises over the lower part of the window and falls near its top, and this cubic sets
+HD3 there. The input device still comes out of cut-off at the window's bottom.
 
 ## 4. Linearity attempts
 
@@ -93,26 +92,32 @@ of these the slope change at ss_cold lay 10 to 13% above that at tt and ff_hot.
 The attempts below were made on the whole vco testbench, after the bench was made repeatable (see the note on
 the vco testbench's scatter). The design of section 1 is the base. Attempts 1 and 2 were run from copies of
 the named commits with `signoff sim benches/sweeps.toml vco_window --corner ss_cold --samples 0 -j 1`, which
-prints the window alone, and attempt 2 also with `signoff sim signoff/filca.toml vco --corner ff_hot -j 1`.
+prints the window alone, and attempts 2 and 3 also with `signoff sim signoff/filca.toml vco --corner ff_hot -j 1`.
+A bleed of 0.42/28 um was tried first for attempt 3 and failed to simulate, because the kit's nfet_01v8 has
+no model bin beyond L = 20 um.
 
 | Attempt | Change from the base | HD2 (dBc) | HD3 (dBc) | f at 0.5 / 1.1 V / VDD (MHz) | Commit |
 |---|---|---|---|---|---|
-| base | section 1 | -60.04 / -52.00 / -53.70 | -58.23 / -53.96 / -62.95 | tt 7.449 / 62.17 / 104.97, ss_cold 3.793 / 59.18 / 80.83, ff_hot 10.539 / 60.91 / 108.27 | 86310d5 |
+| base | input 5.5/20, bleed 0.42/14, otherwise section 1 | -60.04 / -52.00 / -53.70 | -58.23 / -53.96 / -62.95 | tt 7.449 / 62.17 / 104.97, ss_cold 3.793 / 59.18 / 80.83, ff_hot 10.539 / 60.91 / 108.27 | 86310d5 |
 | 1 | sixty-nine 0.42/2 copies in place of forty-eight 0.6/2 | not run / -34.11 / not run | not run / -46.68 / not run | not run | 0dca75f |
-| 2 | input 6/20 in place of 5.5/20 | not run / -57.92 / see below | not run / -54.64 / see below | ff_hot 11.199 at 0.5 V | c9c1ef2 with INPUT_W 6.0 |
+| 2 | input 6/20 in place of 5.5/20 | not run / -57.92 / -59.55 | not run / -54.64 / -63.12 | ff_hot 11.199 / 63.52 / 108.74 | c9c1ef2 with INPUT_W 6.0 |
+| 3 | input 6/20, bleed 0.42/20 in place of 0.42/14 | -67.11 / -61.94 / -63.59 | -59.26 / -55.28 / -64.13 | tt 7.604 / 64.50 / 106.10, ss_cold 3.743 / 61.25 / 82.39, ff_hot 10.909 / 63.42 / 108.74 | 7e0349a |
 
 HD2 and HD3 are given at tt / ss_cold / ff_hot. Every corner of the base is on the expansive side (the
 quadratic of the fit against the linear term is +0.013, +0.033 and +0.027 /V at tt, ss_cold and ff_hot),
 and across the attempts and mismatch samples the cubic at ss_cold fell by about 2.1 times any rise of the
 quadratic. Attempt 1 lowered the mirror's current and made ss_cold far more expansive (quadratic +0.26 /V),
 so it was dropped. Attempt 2 centred ss_cold (HD2 -57.9 dBc) and gained 0.7 dB of HD3 there, but it raised f
-at 0.5 V on ff_hot to 11.20 MHz against the plan's 11 MHz, so it was dropped as well. The base is kept. A
-third attempt was not made for lack of time. HD3 at ss_cold stays 2.0 dB short of the -56 dBc budget, and
-its static-curve SNDR estimate of 49.9 dB is the worst of the three corners.
+at 0.5 V on ff_hot to 11.20 MHz against the plan's 11 MHz, so it was dropped as well. Attempt 3 halved
+the ring current's floor at 0.5 V by a longer bleed, which brought f at 0.5 V on ff_hot back to 10.91 MHz,
+and improved HD2 and HD3 at every corner. It is kept, and section 1 describes it. HD3 at ss_cold stays 0.7 dB
+short of the -56 dBc budget (-55.28 dBc), and its static-curve SNDR estimate of 54.4 dB is the worst of the
+three corners. Attempt 3 was run with the full deck at the three corners and with the window deck at
+ss_cold (-61.79 / -55.24 dBc there).
 
 ### 4.1 Mismatch of the narrow copies
 
-The base was run over eight mismatch samples at ss_cold with the window-only deck (`signoff sim
+These samples were run on the base and not on attempt 3. The base was run over eight mismatch samples at ss_cold with the window-only deck (`signoff sim
 benches/sweeps.toml vco_window --corner ss_cold --samples 8 -j 1`, commit 86310d5, the row vco_hd2_mismatch
 of benches/sweeps.toml). The figures per sample are given below.
 
@@ -131,7 +136,7 @@ these samples, and their shares were not separated.
 
 ### 4.2 Start-up of the ring
 
-The weaker latch (NMOS 0.42/1.5 um, PMOS 0.42/0.5 um) lets three and five wavefronts decay and still breaks
+These runs were made on the base and not on attempt 3, whose ring is the same. The weaker latch (NMOS 0.42/1.5 um, PMOS 0.42/0.5 um) lets three and five wavefronts decay and still breaks
 the P = N state. The start-up bench gave the figures below (`FILCA_STARTUP_JOBS=1 signoff sim
 signoff/filca.toml startup --corner C -j 1`, commit 0bc7909 at ss_cold and 86310d5 at ff_hot, both with the sizes of
 the base). tt was not run.
@@ -146,15 +151,15 @@ the base). tt was not run.
 
 f at VDD lies above f at 1.1 V at every corner (section 2). Between the two, ITOP rises monotonically from
 1.0 V to VDD at every corner with the rail held at 0.8 V or 1.0 V (a DC sweep of filca_vtoi alone in 10 mV
-steps, with the header of sizing/spice.py, commit c9c1ef2): from 26.6 to 55.1 uA at tt, 24.8 to 37.7 uA at
-ss_cold and 28.1 to 62.2 uA at ff_hot with the rail at 0.8 V, the smallest step being 0.035 uA. The ring is
+steps, with the header of sizing/spice.py, on the sizes of section 1): from 27.9 to 56.0 uA at tt, 25.9 to
+38.7 uA at ss_cold and 29.6 to 62.6 uA at ff_hot with the rail at 0.8 V, the smallest step being 0.032 uA. The ring is
 monotonic in ITOP (sizing/tables/ring_*.csv), so an overrange input never reads below full scale. The
 frequencies between 1.1 V and VDD were not simulated on the whole testbench.
 
 The level shifter's starve devices (pfet_01v8_lvt 6/1 um from vdd at pbias) no longer copy a fixed share of
 ITOP. In the same DC sweep with the rail at 0.7 V, one 6/1 device carries 0.25 to 0.26 of ITOP at 0.5 V
-(0.24 / 0.54 / 0.95 uA at ss_cold / tt / ff_hot, close to the unit currents of design review finding DR-10),
-about 0.43 at 0.8 V and 0.58 to 0.63 at 1.1 V (up to 16.5 uA), where a unit used to carry about 0.31 at every
+(0.24 / 0.55 / 0.99 uA at ss_cold / tt / ff_hot, close to the unit currents of design review finding DR-10),
+about 0.43 at 0.8 V and 0.60 to 0.65 at 1.1 V (up to 17.8 uA), where a unit used to carry about 0.31 at every
 input. The shifter is sized elsewhere, so this is reported rather than changed.
 
 ## 5. Runs
