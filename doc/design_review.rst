@@ -136,3 +136,54 @@ its nodes below 0.12 V at the ceiling current, and that the release meets the de
      - low
      - It did, in the vco bench (49.77 MHz). The mirror gain was raised from 3 to 3.2 by a narrower diode.
      - Row vco_max_input at every corner.
+
+
+3. Review of the revision after the first circuit
+=================================================
+
+The revision of the plan after the first whole circuit (its section on that revision) was reviewed in the
+same way, by one reviewer with the specification, the plan and the circuit as built with its sweep tables.
+The reviewer worked the cases below in numbers from those tables. No limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 6 24 34
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-9
+     - A constant pre-bias through the input device stops the ring below about 0.7 V, because the sink
+       leaves saturation while the return into the mirror diode does not.
+     - critical
+     - No pre-bias. The input device, degeneration, mirror copies, bleed and ring NMOS were resized from
+       the V-to-I and ring sweeps to balance the corners.
+     - Row vco_min_input (vco bench, f at 0.5 V inside 2 to 12 MHz at every corner). The attempts are
+       recorded in the frequency-plan note.
+   * - DR-10
+     - More load current in the level shifter leaves PHI stuck at the lowest rail, where one mirror unit
+       carries only 0.93 to 2.3 times the input pair's current.
+     - critical
+     - The loads are starved by a quarter of a mirror unit, so the lowest-rail contest stays below one
+       unit. The extra current comes from a boost that turns on only after the latch has flipped, fed
+       from two mirror units rather than from VDD, and the Schmitt output moved to outb.
+     - Row counter_rate (16 runs, -20 and 85 C, eight mismatch samples at ss_cold) and the project's
+       row phi_lowest_input (phi bench, 0.45 V in, every corner, eight mismatch samples).
+   * - DR-11
+     - A ring of weak-inversion inverters needs about 43 times today's widths and several times the
+       48 uA ceiling, over the supply-current row.
+     - major
+     - The example was dropped. Each lever was priced from the sweeps against the ring's current budget
+       and the ceiling before any resizing.
+     - Sweeps sizing/sweep_ring.py and sizing/sweep_vtoi.py, swept again for the resized devices, and the
+       attempts in the frequency-plan note. Row supply_current.
+   * - DR-12
+     - The run-time budget left out a new bench and two-core machines. CI's runs added up to 136
+       CPU-minutes.
+     - moderate
+     - No slow-case mismatch bench, because the slow case of the counter window holds by a factor of
+       about twenty (the sampler-offset note). counter_rate runs four seeded windows through the
+       end-stage events instead of 136 edges from zero. Faults are aimed at the front's short bench.
+     - The clean-clone CI time and the summed run times, recorded in the run-time note.

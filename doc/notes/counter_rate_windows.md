@@ -67,6 +67,6 @@ machine).
 
 The first seeded windows showed the wrong bits moving from the first edge on. ngspice ignored the .ic on Q and
 QB of every flip-flop with 'IC on non-existent node', because they are subcircuit ports and take the name of
-the net outside. They are now seeded on the top-level g and gb nets, and master and master_bar, which are
-inner nodes, by their path. The flip-flop paths and seeded node names are kept together in FLIP_FLOPS and
-SEED_NODES at the top of the bench.
+the net outside. They are now seeded on the top-level g and gb nets. The master nodes are
+brought out of the flip-flops as nets of the counter, and the bench takes every seeded name from
+filca/nodes.py, so the same seeds hold on the schematic and on the extracted front.
