@@ -19,7 +19,12 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 # Frequency plan
 # ----------------------------------------------------------------------------
 IREF = 10e-6
-BLEED = 0.0525e-6               # by length ratio, at the kit's longest nfet_01v8
+# The bleed is two 0.42/9 segments in series, which carry about what one
+# 0.42/20 device would (54.5 against 57.2 nA at tt). A single device at the
+# kit's longest L drew a negative Pclm under mismatch, and the operating point
+# failed in 9 of 18 counter_rate runs.
+BLEED_W, BLEED_SEGMENT_L = 0.42, 9.0
+BLEED_SEGMENTS = 2
 CEILING_REFERENCE = 4e-6        # through the limiter's diode
 CEILING_RATIO = 30              # limiter against its diode, stays above ITOP at VDD
 
@@ -80,11 +85,9 @@ def _mos(width, length, model):
 
 
 def sizes():
-    bleed_l = REFERENCE_L * (IREF / BLEED) * 0.42 / REFERENCE_W
     ceiling_w = REFERENCE_W * CEILING_REFERENCE / IREF
     devices = {
         "xnref":   _mos(REFERENCE_W, REFERENCE_L, NFET),
-        "xnbleed": _mos(0.42, round(bleed_l, 2), NFET),
         "xnceil":  _mos(round(ceiling_w, 2), REFERENCE_L, NFET),
         "xin":     _mos(INPUT_W, INPUT_L, NLVT),
         "xwell":   {"w": WELL_CAP_W, "l": WELL_CAP_L, "model": MIM},
@@ -93,6 +96,8 @@ def sizes():
         "xpceil":  _mos(LIMITER_W, LIMITER_L, PLVT),
         "xplimit": _mos(LIMITER_W * CEILING_RATIO, LIMITER_L, PLVT),
     }
+    for index in range(BLEED_SEGMENTS):
+        devices[f"xnbleed{index}"] = _mos(BLEED_W, BLEED_SEGMENT_L, NFET)
     for index in range(COPIES):
         devices[f"xpout{index}"] = _mos(COPY_W, COPY_L, PLVT)
     return {"filca_vtoi": devices}

@@ -5,7 +5,8 @@
 
 * reference and its copies
 xnref     iref   iref   vss    vss    sky130_fd_pr__nfet_01v8      w=8     l=2    ad=2.32   as=2.32   pd=16.58  ps=16.58  ; long, for matching of the small copies
-xnbleed   pbias  iref   vss    vss    sky130_fd_pr__nfet_01v8      w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; long channel, keeps the ring running near cut-off
+xnbleed0  pbias  iref   bleed  vss    sky130_fd_pr__nfet_01v8      w=0.42  l=9    ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; two in series, long channel, keeps the ring running near cut-off
+xnbleed1  bleed  iref   vss    vss    sky130_fd_pr__nfet_01v8      w=0.42  l=9    ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; split: one 20 um device fails under mismatch
 xnceil    vlim   iref   vss    vss    sky130_fd_pr__nfet_01v8      w=3.2   l=2    ad=0.928  as=0.928  pd=6.98   ps=6.98   ; 4 uA into the ceiling diode
 
 * input and degeneration
