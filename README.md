@@ -70,6 +70,27 @@ benches/ramp_post.py on that run's waveforms after the fix in the note on the fi
 (1) From `signoff sim` runs of the final netlists after that CI run (the sampler figures from its post
 script on those runs' waveforms).
 
+The counter front (steering network, G0, G1, G6 and G7) has since been drawn by layout/draw_counter_front.py
+(picture in doc/counter_front_layout.png), and every bench that holds it simulates its extracted netlist.
+signoff/counter_front.toml checks its DRC, LVS and extraction, and holds its own row on the front alone, with
+G2 to G5 and the samplers as schematic loads. Its figures are given below, from `signoff run
+signoff/counter_front.toml` (extracted front) and from `signoff sim signoff/filca.toml counter --corner tt` and
+`--corner ss_cold`, run once as they are and once with `--schematic` (the front's schematic no longer carries
+wire estimates). The ff_hot schematic run was not made.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| area | 2311 um2 (129.9 x 17.8 um) | | |
+| wiring capacitance, extracted | 437 fF | | |
+| counter_front_sequence, Gray errors at 120 MHz (limit 0) | 0 | 0 | 0 |
+| longest counter delay, extracted front | 1.92 ns | 3.77 ns | 1.46 ns |
+| longest counter delay, schematic front | 0.65 ns | 1.21 ns | |
+| counter current over the run, extracted / schematic front | 55.3 / 17.0 uA | 45.3 / 13.4 uA | |
+
+The drawn front is about three times slower than its schematic, because every net crosses one long routing
+channel (see the note on the slow drawn counter front). counter_rate, whose window is 3.32 ns, has not been run
+with it.
+
 The resolution is 11 bits per sample at 1 MS/s. signoff/pending lists every row that is unmet or not built,
 with its figure and reason.
 
