@@ -250,7 +250,13 @@ def assign_tracks(spans, fixed):
         else:
             assigned[net] = len(ends)
             ends.append(hi + 1e3 if net in fixed else hi)
-    return assigned, len(ends)
+
+    # Tracks of short nets go nearest the row, so local stubs stay short.
+    longest = {}
+    for net, k in assigned.items():
+        longest[k] = max(longest.get(k, 0), spans[net][1] - spans[net][0])
+    order = {k: rank for rank, k in enumerate(sorted(longest, key=longest.get))}
+    return {net: order[k] for net, k in assigned.items()}, len(ends)
 
 
 def draw(devices, ports, fault=None):
