@@ -94,17 +94,16 @@ class Drawing:
     def square(self, layer, x, y, size):
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
-    def label(self, layer, x, y, text, pin=True):
+    def label(self, layer, x, y, text):
         self.cell.add(gdstk.Label(text, (round(x, 3), round(y, 3)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
-        if pin:
-            self.square(PIN[layer], x, y, 0.14)
+        self.square(PIN[layer], x, y, 0.14)
 
 
 # ----------------------------------------------------------------------------
 # Placement
 # ----------------------------------------------------------------------------
 def orient(device, rail):
-    """Source on the left, and any rail terminal on the left, so pairs face alike."""
+    """Rail terminal, or else the source, on the left, so that pairs face alike."""
     if device["d"] == rail and device["s"] != rail:
         device["d"], device["s"] = device["s"], device["d"]
     return device
@@ -112,7 +111,6 @@ def orient(device, rail):
 
 def geometry(device, rail, slot):
     """Diffusion ends and the x offsets of the terminals that reach the channel."""
-    gate = None
     left = right = SD_MIN
     if device["s"] != rail:
         left = max(left, slot + END + CONTACT / 2 - device["l"] / 2)
@@ -144,8 +142,8 @@ def place(row, start, rail, slot):
     return x
 
 
-# Device order along the rows, block by block. The flip-flops sit beside the
-# branch that clocks them, so the clk tracks stay short and alike.
+# Device order along the rows, block by block. G1 sits beside the branch that
+# clocks it and G6 and G7 follow the end-stage gates, so the clk tracks stay short.
 def blocks(devices):
     by_prefix = lambda prefix: [d for d in devices if d["name"].startswith(prefix)]
     front = [d for d in devices if not re.match(r"xg\d_", d["name"])]
@@ -259,7 +257,7 @@ def assign_tracks(spans, fixed):
     return {net: order[k] for net, k in assigned.items()}, len(ends)
 
 
-def draw(devices, ports, fault=None):
+def draw(devices, ports):
     drawing = Drawing()
     for device in devices:
         orient(device, "vss" if device["kind"] == "n" else "vdd")
@@ -296,7 +294,7 @@ def draw(devices, ports, fault=None):
     # nets in the channel
     pins = []
     for device in rows["n"]:
-        for terminal, offset in device["terminals"].items():
+        for terminal in device["terminals"]:
             pins.append((device[terminal], "n", *n_points[device["name"]][terminal]))
     p_devices = [d for d in rows["p"] if not d.get("tie")]
     spans = {}
