@@ -81,9 +81,9 @@ wire estimates). The ff_hot schematic run was not made.
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | area | 2311 um2 (129.9 x 17.8 um) | | |
-| wiring capacitance, extracted | 437 fF | | |
+| wiring capacitance, extracted | 419 fF | | |
 | counter_front_sequence, Gray errors at 120 MHz (limit 0) | 0 | 0 | 0 |
-| longest counter delay, extracted front | 1.92 ns | 3.77 ns | 1.46 ns |
+| longest counter delay, extracted front | 1.94 ns | 3.77 ns | 1.47 ns |
 | longest counter delay, schematic front | 0.65 ns | 1.21 ns | |
 | counter current over the run, extracted / schematic front | 55.3 / 17.0 uA | 45.3 / 13.4 uA | |
 

@@ -13,8 +13,8 @@ wide at 0.14 um spacing, so neighbouring wires coupled along their whole length.
 
 ## Fix
 Each clk track is drawn to the length of the longest branch from its own first terminal, which keeps the
-branches equal, and G1 is placed beside the branch that clocks it. Stubs and tracks are drawn at minimum
-width between contact pads, and nets reached mostly from the PMOS row take the upper tracks so that stubs
-stay short. The wiring fell to 437 fF and the same run read no Gray error, with a worst tau of 3.77 ns on G7
-and 2.96 ns on G0. The front is still slower than its schematic, because the channel is long. Each flip-flop
-spans about 20 um of it.
+branches equal, and G1 is placed beside the branch that clocks it. Stubs and tracks are drawn at minimum width
+between contact pads. Nets reached mostly from the PMOS row take the upper tracks, and the tracks of short
+nets lie nearest the rows, so that stubs stay short. The wiring fell to 419 fF and the same run read no Gray
+error, with a worst tau of 3.77 ns on G7 and 2.89 ns on G0. The front is still slower than its schematic,
+because the channel is long. Each flip-flop spans about 20 um of it.
