@@ -83,9 +83,10 @@ wire estimates). The ff_hot schematic run was not made.
 | area | 2311 um2 (129.9 x 17.8 um) | | |
 | wiring capacitance, extracted | 419 fF | | |
 | counter_front_sequence, Gray errors at 120 MHz (limit 0) | 0 | 0 | 0 |
+| counter_sequence (whole counter bench), extracted / schematic front | 0 / 0 | 0 / 0 | |
 | longest counter delay, extracted front | 1.94 ns | 3.77 ns | 1.47 ns |
 | longest counter delay, schematic front | 0.65 ns | 1.21 ns | |
-| counter current over the run, extracted / schematic front | 55.3 / 17.0 uA | 45.3 / 13.4 uA | |
+| counter current over the run, extracted / schematic front | 53.7 / 17.0 uA | 44.0 / 13.4 uA | |
 
 The drawn front is about three times slower than its schematic, because every net crosses one long routing
 channel (see the note on the slow drawn counter front). counter_rate, whose window is 3.32 ns, has not been run
