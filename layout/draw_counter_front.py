@@ -1,5 +1,5 @@
 # ============================================================================
-# draw_counter_front.py     Counter front layout in rows, drawn by gdstk
+# draw_counter_front.py     Counter front in three stacked strips, by gdstk
 # ============================================================================
 import re
 import sys
@@ -23,12 +23,22 @@ PIN = {MET1: (68, 16), MET2: (69, 16)}
 CONTACT = 0.17          # licon and mcon
 CONTACT_PITCH = 0.34
 END = 0.06              # diff enclosure of licon, contact side
-SLOT_N = 0.40           # met1 stubs, 0.26 wide
-SLOT_P = 0.63           # met3 stubs, 0.33 wide
+COLUMN = 2 * END + CONTACT
+SLOT = 0.40             # stub pitch, li1 from NMOS and met2 from PMOS
 DIFF_SPACE = 0.27
-TRACK_PITCH = 0.44      # met2 tracks
+POLY_SPACE = 0.21
+STEP = 0.37             # shared diffusion beside a wider neighbour
+TRACK_PITCH = 0.42      # met1 tracks
+TRACK_FIRST = 0.85
 TRACK_END = 0.20
+GATE_BAND = 0.85        # last track to the PMOS diffusion
+RISER_PITCH = 0.70      # met3 risers between strips
+RISER_CLEAR = 0.45
+LOW_GAPS = (2.4, 2.4)   # riser windows beside G1
+HIGH_GAPS = (2.4,)      # riser window between G6 and G7
+HIGH_START = 8.0
 SD_MIN = 0.29
+RAILS = {"n": "vss", "p": "vdd"}
 
 # ----------------------------------------------------------------------------
 # Schematic
@@ -69,21 +79,24 @@ def flatten(cells, name, prefix="", nets=None):
     return devices
 
 
+# Wide buffer devices are drawn as fingers of 0.84 um, which LVS merges
+# back, so that no strip grows taller than its flip-flops need.
+def fingers(devices):
+    out = []
+    for device in devices:
+        count = max(1, round(device["w"] / 0.84)) if device["name"].startswith(("xphib", "xpulse")) else 1
+        for k in range(count):
+            out.append({**device, "name": f"{device['name']}.{k}", "w": device["w"] / count})
+    return out
+
+
 # ----------------------------------------------------------------------------
 # Shapes
 # ----------------------------------------------------------------------------
 class Drawing:
-    def __init__(self):
-        self.cell = gdstk.Cell(CELL)
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
         self.pads = {}
-
-    def bridge_pads(self):
-        """Close the notches between neighbouring via pads on one track."""
-        for y, pads in self.pads.items():
-            pads.sort()
-            for (_, right), (left, _) in zip(pads, pads[1:]):
-                if 0 < left - right < 0.3:
-                    self.box(MET2, right - 0.01, y - 0.13, left + 0.01, y + 0.13)
 
     def box(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((x0, x1))
@@ -100,122 +113,258 @@ class Drawing:
 
 
 # ----------------------------------------------------------------------------
-# Placement
+# Rows: orientation, shared diffusion and placement
 # ----------------------------------------------------------------------------
-def orient(device, rail):
-    """Rail terminal, or else the source, on the left, so that pairs face alike."""
-    if device["d"] == rail and device["s"] != rail:
-        device["d"], device["s"] = device["s"], device["d"]
-    return device
+def plan(row, rail):
+    """Orient each device so that it shares a diffusion with the one before where the nets allow."""
+    previous = None
+    for k, device in enumerate(row):
+        following = row[k + 1] if k + 1 < len(row) else None
+        ahead = set()
+        if following:
+            ahead = {following["s"]} if following.get("fixed") else {following["s"], following["d"]}
+        if device.get("fixed"):
+            pass
+        elif previous and not device.get("want") and previous["d"] in (device["s"], device["d"]):
+            if device["d"] == previous["d"]:
+                device["s"], device["d"] = device["d"], device["s"]
+        elif device["s"] in ahead and device["d"] not in ahead:
+            device["s"], device["d"] = device["d"], device["s"]
+        elif device["d"] not in ahead and device["d"] == rail:
+            device["s"], device["d"] = device["d"], device["s"]
+        device["shared"] = bool(previous and not device.get("want") and previous["d"] == device["s"])
+        previous = device
 
 
-def geometry(device, rail, slot):
-    """Diffusion ends and the x offsets of the terminals that reach the channel."""
-    left = right = SD_MIN
-    if device["s"] != rail:
-        left = max(left, slot + END + CONTACT / 2 - device["l"] / 2)
-    if device["d"] != rail:
-        right = max(right, slot + END + CONTACT / 2 - device["l"] / 2)
-    gate = left + device["l"] / 2
-    device["left"], device["right"] = left, right
-    device["length"] = left + device["l"] + right
-    terminals = {"g": gate}
-    if device["s"] != rail:
-        terminals["s"] = END + CONTACT / 2
-    if device["d"] != rail:
-        terminals["d"] = device["length"] - END - CONTACT / 2
-    device["terminals"] = terminals
+def place(row, start, rail, stubbed):
+    """Positions along one row, with every stub SLOT apart and gate pads POLY_SPACE apart."""
+    end = start - DIFF_SPACE
+    terminals = []
+    pad_edge = -1e9
+    previous = None
+    for k, device in enumerate(row):
+        following = row[k + 1] if k + 1 < len(row) else None
+        length, pad = device["l"], max(device["l"], 0.27)
+        left = right = SD_MIN
+        if stubbed(device["s"]):
+            left = max(left, SLOT + COLUMN / 2 - length / 2)
+        if stubbed(device["d"]):
+            right = max(right, SLOT + COLUMN / 2 - length / 2)
+        if device["shared"] and previous["w"] != device["w"]:
+            left = max(left, STEP)
+        if following and following.get("shared") and following["w"] != device["w"]:
+            right = max(right, STEP)
+        gate_needed = max([t + SLOT for t in terminals] + [pad_edge + POLY_SPACE + pad / 2])
+        if device["shared"]:
+            x = previous["x"] + previous["length"] - COLUMN
+            left = max(left, gate_needed - x - length / 2)
+        else:
+            x = end + DIFF_SPACE
+            if stubbed(device["s"]):
+                x = max([x] + [t + SLOT - COLUMN / 2 for t in terminals])
+            x = max(x, gate_needed - left - length / 2)
+            if device.get("want_x") is not None:
+                x = max(x, device["want_x"] - (left + length + right - COLUMN / 2))
+            x = round(x / 0.005) * 0.005
+        device.update(x=x, left=left, right=right, length=left + length + right)
+        device["gate"] = x + left + length / 2
+        pad_edge = device["gate"] + pad / 2
+        terminals.append(device["gate"])
+        if stubbed(device["s"]) and not device["shared"]:
+            terminals.append(x + COLUMN / 2)
+        if stubbed(device["d"]):
+            terminals.append(x + device["length"] - COLUMN / 2)
+        end = x + device["length"]
+        previous = device
+    return end
 
 
-def place(row, start, rail, slot):
-    x = start
-    previous = []
-    for device in row:
-        geometry(device, rail, slot)
-        position = x
-        for offset in device["terminals"].values():
-            for other in previous:
-                position = max(position, other + slot - offset)
-        device["x"] = round(position / 0.005) * 0.005
-        previous = [device["x"] + o for o in device["terminals"].values()]
-        x = device["x"] + device["length"] + DIFF_SPACE
-    return x
+def columns(row):
+    """Contact columns of a row: centre, net and the widest diffusion there."""
+    found = []
+    for k, device in enumerate(row):
+        following = row[k + 1] if k + 1 < len(row) else None
+        if not device["shared"]:
+            found.append({"x": device["x"] + COLUMN / 2, "net": device["s"], "w": device["w"]})
+        width = max(device["w"], following["w"]) if following and following["shared"] else device["w"]
+        found.append({"x": device["x"] + device["length"] - COLUMN / 2, "net": device["d"], "w": width})
+    return found
 
 
-# Device order along the rows, block by block. G1 sits beside the branch that
-# clocks it and G6 and G7 follow the end-stage gates, so the clk tracks stay short.
-def blocks(devices):
-    by_prefix = lambda prefix: [d for d in devices if d["name"].startswith(prefix)]
-    front = [d for d in devices if not re.match(r"xg\d_", d["name"])]
-    buffers = [d for d in front if re.match(r"x(phib|pulse|clk0)_", d["name"])]
-    steering = [d for k in range(6) for d in front if d["name"] in (f"xsteer{k}_hit", f"xsteer{k}_pass")]
-    branches = [d for d in front if re.match(r"x(equal|gate)", d["name"])]
-    resets = [d for d in front if d["name"].startswith("xreset")]
-    return [by_prefix("xg0_"), buffers, by_prefix("xg1_")[::-1], steering + branches + resets,
-            by_prefix("xg6_"), by_prefix("xg7_")]
+def contact_rows(width):
+    count = int((width - 2 * END - CONTACT) / CONTACT_PITCH + 1e-6) + 1
+    span = (count - 1) * CONTACT_PITCH
+    return [width / 2 - span / 2 + k * CONTACT_PITCH for k in range(count)]
 
 
 # ----------------------------------------------------------------------------
-# Devices
+# Strips
+# ----------------------------------------------------------------------------
+# A strip is an NMOS row, a met1 channel and a PMOS row, drawn with the NMOS
+# diffusion edge at y = 0. NMOS terminals climb to the channel in li1 and PMOS
+# terminals descend in met2, so the two never cross on one layer.
+class Strip:
+    def __init__(self, name, n_blocks, p_blocks, flipped, gaps=(), start=0.0):
+        self.name, self.flipped, self.gaps, self.start = name, flipped, list(gaps), start
+        self.n_blocks, self.p_blocks = n_blocks, p_blocks
+        self.n_row = [d for block in n_blocks for d in block]
+        self.p_row = [d for block in p_blocks for d in block]
+        self.tie = None
+        self.risers = {}
+
+    def place(self, start, stubbed):
+        x = start
+        for k, (n_block, p_block) in enumerate(zip(self.n_blocks, self.p_blocks)):
+            end_n = place(n_block, x, "vss", stubbed)
+            reach = {c["net"]: c["x"] for c in columns(n_block)}
+            for device in p_block:
+                if device.get("want"):
+                    device["want_x"] = reach[device["want"]]
+            x_p = x
+            if p_block is self.tie_block:
+                self.tie, x_p = x, x + 0.6
+            end_p = place(p_block, x_p, "vdd", stubbed)
+            x = max(end_n, end_p) + DIFF_SPACE + (self.gaps[k] if k < len(self.gaps) else 0)
+        self.end = x - DIFF_SPACE
+        self.n_columns = columns(self.n_row)
+        self.p_columns = columns(self.p_row)
+
+    def points(self, stubbed):
+        """Stub points (net, x, row, terminal) of every terminal that reaches the channel."""
+        found = []
+        for row, cols in (("n", self.n_columns), ("p", self.p_columns)):
+            found += [(c["net"], c["x"], row, "sd") for c in cols if stubbed(c["net"])]
+        found += [(d["g"], d["gate"], "n", "g") for d in self.n_row]
+        found += [(d["g"], d["gate"], "p", "g") for d in self.p_row]
+        if self.tie is not None:
+            found.append(("vdd", self.tie + 0.3, "p", "tie"))
+        self.found = found
+        return found
+
+    def spans(self, extra):
+        spans = {}
+        for net, x, _, _ in self.found:
+            lo, hi = spans.get(net, (x, x))
+            spans[net] = (min(lo, x), max(hi, x))
+        for net, x in self.risers.items():
+            lo, hi = spans.get(net, (x, x))
+            spans[net] = (min(lo, x), max(hi, x))
+        for net, length in extra.items():
+            if net in spans:
+                lo, hi = spans[net]
+                hi = max(hi, min(self.end, lo + length - 2 * TRACK_END))
+                spans[net] = (min(lo, hi - length + 2 * TRACK_END), hi)
+        return {net: [lo - TRACK_END, hi + TRACK_END] for net, (lo, hi) in spans.items()}
+
+    def assign(self, extra):
+        self.track_spans = self.spans(extra)
+        sides = {}
+        for net, _, row, _ in self.found:
+            sides[net, row] = sides.get((net, row), 0) + 1
+        upper = {net for net in self.track_spans if sides.get((net, "p"), 0) > sides.get((net, "n"), 0)}
+        lower_tracks, lower = pack({n: v for n, v in self.track_spans.items() if n not in upper})
+        upper_tracks, count_upper = pack({n: v for n, v in self.track_spans.items() if n in upper})
+        count = lower + count_upper
+        assigned = {**lower_tracks, **{net: count - 1 - k for net, k in upper_tracks.items()}}
+        self.track_y = {net: TRACK_FIRST + TRACK_PITCH * k for net, k in assigned.items()}
+        self.edge_p = TRACK_FIRST + TRACK_PITCH * (count - 1) + GATE_BAND
+        self.w_n = max(d["w"] for d in self.n_row)
+        self.w_p = max(d["w"] for d in self.p_row)
+        self.vss_y = -self.w_n - DIFF_SPACE - 0.205
+        self.vdd_y = self.edge_p + self.w_p + DIFF_SPACE + 0.205
+
+    def to_global(self, y):
+        return self.offset - y if self.flipped else self.offset + y
+
+
+def pack(spans):
+    """Left-edge packing of net spans onto tracks, with the tracks of short nets nearest the row."""
+    ends = []
+    assigned = {}
+    for net in sorted(spans, key=lambda net: spans[net][0]):
+        lo, hi = spans[net]
+        free = [k for k, end in enumerate(ends) if lo > end + 0.3]
+        if free:
+            assigned[net] = free[0]
+            ends[free[0]] = hi
+        else:
+            assigned[net] = len(ends)
+            ends.append(hi)
+    longest = {}
+    for net, k in assigned.items():
+        longest[k] = max(longest.get(k, 0), spans[net][1] - spans[net][0])
+    order = {k: rank for rank, k in enumerate(sorted(longest, key=longest.get))}
+    return {net: order[k] for net, k in assigned.items()}, len(ends)
+
+
+# ----------------------------------------------------------------------------
+# Devices and stubs
 # ----------------------------------------------------------------------------
 def draw_device(drawing, device, edge, side):
-    """One transistor with its diffusion edge at y = edge, the channel on side (+1 up, -1 down)."""
+    """Diffusion, gate and gate contact, with the channel on side (+1 up, -1 down)."""
     x0 = device["x"]
-    x1 = x0 + device["length"]
     y_far = edge - side * device["w"]
-    drawing.box(DIFF, x0, edge, x1, y_far)
-
+    drawing.box(DIFF, x0, edge, x0 + device["length"], y_far)
     gate_x0 = x0 + device["left"]
-    gate_x1 = gate_x0 + device["l"]
     pad = max(device["l"], 0.27)
-    gate_x = (gate_x0 + gate_x1) / 2
-    drawing.box(POLY, gate_x0, y_far - side * 0.13, gate_x1, edge + side * 0.2)
-    drawing.box(POLY, gate_x - pad / 2, edge + side * 0.2, gate_x + pad / 2, edge + side * 0.55)
-    drawing.square(LICON, gate_x, edge + side * 0.375, CONTACT)
-    drawing.box(LI, gate_x - 0.085, edge + side * 0.2, gate_x + 0.085, edge + side * 0.55)
-    drawing.square(MCON, gate_x, edge + side * 0.375, CONTACT)
-
-    count = int((device["w"] - 2 * END - CONTACT) / CONTACT_PITCH + 1e-6) + 1
-    span = (count - 1) * CONTACT_PITCH
-    centres = [edge - side * (device["w"] / 2 - span / 2 + k * CONTACT_PITCH) for k in range(count)]
-    near = max(centres) if side > 0 else min(centres)
-    for terminal, x in (("s", x0 + END + CONTACT / 2), ("d", x1 - END - CONTACT / 2)):
-        for y in centres:
-            drawing.square(LICON, x, y, CONTACT)
-        drawing.box(LI, x - 0.085, min(centres) - 0.175, x + 0.085, max(centres) + 0.175)
-        if terminal in device["terminals"]:
-            drawing.square(MCON, x, near, CONTACT)
-    return {"g": (gate_x, edge + side * 0.375), "s": (x0 + END + CONTACT / 2, near),
-            "d": (x1 - END - CONTACT / 2, near), "far": y_far}
+    drawing.box(POLY, gate_x0, y_far - side * 0.13, gate_x0 + device["l"], edge + side * 0.2)
+    drawing.box(POLY, device["gate"] - pad / 2, edge + side * 0.2, device["gate"] + pad / 2, edge + side * 0.55)
+    drawing.square(LICON, device["gate"], edge + side * 0.375, CONTACT)
+    drawing.box(LI, device["gate"] - 0.085, edge + side * 0.2, device["gate"] + 0.085, edge + side * 0.55)
 
 
-# Lines are drawn at minimum width between contact pads, to keep the
-# coupling between neighbouring stubs and tracks low.
+def draw_column(drawing, column, edge, side, rail_y, rail):
+    """Contacts of one source/drain column, its tie to the rail, and its stub start."""
+    centres = [edge - side * c for c in contact_rows(column["w"])]
+    for y in centres:
+        drawing.square(LICON, column["x"], y, CONTACT)
+    drawing.box(LI, column["x"] - 0.085, min(centres) - 0.175, column["x"] + 0.085, max(centres) + 0.175)
+    if column["net"] == rail:
+        drawing.box(LI, column["x"] - 0.085, centres[0], column["x"] + 0.085, rail_y)
+    return centres[0]
+
+
 def stub_n(drawing, x, y_from, y_track):
-    drawing.box(MET1, x - 0.115, y_from - 0.145, x + 0.115, y_from + 0.145)
-    drawing.box(MET1, x - 0.07, y_from, x + 0.07, y_track)
-    drawing.box(MET1, x - 0.13, y_track - 0.16, x + 0.13, y_track + 0.16)
-    drawing.square(VIA, x, y_track, 0.15)
-    drawing.box(MET2, x - 0.16, y_track - 0.13, x + 0.16, y_track + 0.13)
-    drawing.pads.setdefault(y_track, []).append((x - 0.16, x + 0.16))
+    drawing.box(LI, x - 0.085, y_from, x + 0.085, y_track + 0.085)
+    drawing.square(MCON, x, y_track, CONTACT)
+    landing(drawing, x, y_track)
 
 
-def stub_p(drawing, x, y_from, y_track):
-    drawing.box(MET1, x - 0.13, y_from - 0.17, x + 0.13, y_from + 0.17)
+def stub_p(drawing, x, y_from, y_track, from_rail=False):
+    if not from_rail:
+        drawing.square(MCON, x, y_from, CONTACT)
+        drawing.box(MET1, x - 0.13, y_from - 0.17, x + 0.13, y_from + 0.17)
     drawing.square(VIA, x, y_from, 0.15)
-    drawing.box(MET2, x - 0.15, y_from - 0.185, x + 0.15, y_from + 0.185)
-    drawing.square(VIA2, x, y_from, 0.2)
-    drawing.box(MET3, x - 0.165, y_track - 0.165, x + 0.165, y_from + 0.165)
+    drawing.box(MET2, x - 0.13, y_from - 0.16, x + 0.13, y_from + 0.16)
+    drawing.box(MET2, x - 0.07, y_track, x + 0.07, y_from)
+    drawing.box(MET2, x - 0.13, y_track - 0.16, x + 0.13, y_track + 0.16)
+    drawing.square(VIA, x, y_track, 0.15)
+    landing(drawing, x, y_track)
+
+
+def landing(drawing, x, y_track):
+    drawing.box(MET1, x - 0.16, y_track - 0.13, x + 0.16, y_track + 0.13)
+    drawing.pads.setdefault(round(y_track, 3), []).append(x)
+
+
+def bridge_pads(drawing):
+    """Fill the notches between neighbouring landing pads on one track."""
+    for y, xs in drawing.pads.items():
+        xs.sort()
+        for left, right in zip(xs, xs[1:]):
+            if 0 < right - left - 0.32 < 0.3:
+                drawing.box(MET1, left + 0.15, y - 0.13, right - 0.15, y + 0.13)
+
+
+def riser_landing(drawing, x, y_track):
+    drawing.square(VIA, x, y_track, 0.15)
+    drawing.box(MET2, x - 0.15, y_track - 0.185, x + 0.15, y_track + 0.185)
     drawing.square(VIA2, x, y_track, 0.2)
-    drawing.box(MET2, x - 0.185, y_track - 0.15, x + 0.185, y_track + 0.15)
-    drawing.pads.setdefault(y_track, []).append((x - 0.185, x + 0.185))
+    landing(drawing, x, y_track)
 
 
-# ----------------------------------------------------------------------------
-# Rails
-# ----------------------------------------------------------------------------
-def rail(drawing, x0, x1, y_inner, side, tap_implant, name):
-    """Tap strip, li and met1 rail beyond the row, on the side away from the channel."""
+def rail(drawing, x0, x1, y_inner, side, tap_implant):
+    """Tap strip, li and met1 rail beyond a row, on the side away from the channel."""
     tap0 = y_inner - side * DIFF_SPACE
     tap1 = tap0 - side * 0.41
     middle = (tap0 + tap1) / 2
@@ -228,159 +377,103 @@ def rail(drawing, x0, x1, y_inner, side, tap_implant, name):
         drawing.square(LICON, x, middle, CONTACT)
         drawing.square(MCON, x, middle, CONTACT)
         x += 0.5
-    drawing.label(MET1, x0 + 0.3, middle, name)
-    return middle, tap1
+    return tap1
 
 
-# ----------------------------------------------------------------------------
-# Channel
-# ----------------------------------------------------------------------------
-def assign_tracks(spans, fixed):
-    """Left-edge packing of net spans onto met2 tracks; fixed nets keep a track each."""
-    ends = []
-    assigned = {}
-    for net in sorted(spans, key=lambda net: (net not in fixed, spans[net][0])):
-        lo, hi = spans[net]
-        free = [k for k, end in enumerate(ends) if net not in fixed and lo > end + 0.3]
-        if free:
-            assigned[net] = free[0]
-            ends[free[0]] = hi
+def draw_strip(strip, x0, x1):
+    drawing = Drawing(strip.name)
+    for device in strip.n_row:
+        draw_device(drawing, device, 0.0, +1)
+    for device in strip.p_row:
+        draw_device(drawing, device, strip.edge_p, -1)
+    near = {}
+    for column in strip.n_columns:
+        near["n", column["x"]] = draw_column(drawing, column, 0.0, +1, strip.vss_y, "vss")
+    for column in strip.p_columns:
+        near["p", column["x"]] = draw_column(drawing, column, strip.edge_p, -1, strip.vdd_y, "vdd")
+
+    # tracks and stubs
+    for net, (a, b) in strip.track_spans.items():
+        drawing.box(MET1, a, strip.track_y[net] - 0.07, b, strip.track_y[net] + 0.07)
+    for net, x, row, kind in strip.found:
+        y_track = strip.track_y[net]
+        if row == "n":
+            stub_n(drawing, x, 0.375 if kind == "g" else near["n", x], y_track)
+        elif kind == "tie":
+            stub_p(drawing, x, strip.vdd_y, y_track, from_rail=True)
         else:
-            assigned[net] = len(ends)
-            ends.append(hi + 1e3 if net in fixed else hi)
+            stub_p(drawing, x, strip.edge_p - 0.375 if kind == "g" else near["p", x], y_track)
+    for net, x in strip.risers.items():
+        riser_landing(drawing, x, strip.track_y[net])
+    bridge_pads(drawing)
 
-    # Tracks of short nets go nearest the row, so local stubs stay short.
-    longest = {}
-    for net, k in assigned.items():
-        longest[k] = max(longest.get(k, 0), spans[net][1] - spans[net][0])
-    order = {k: rank for rank, k in enumerate(sorted(longest, key=longest.get))}
-    return {net: order[k] for net, k in assigned.items()}, len(ends)
-
-
-def draw(devices, ports):
-    drawing = Drawing()
-    for device in devices:
-        orient(device, "vss" if device["kind"] == "n" else "vdd")
-
-    # rows, block by block
-    x = 0.0
-    rows = {"n": [], "p": []}
-    for block in blocks(devices):
-        n_row = [d for d in block if d["kind"] == "n"]
-        p_row = [d for d in block if d["kind"] == "p"]
-        if any(d["name"] == "xreset1" for d in block):
-            p_row.insert(0, {"name": "vdd_tie", "kind": "p", "tie": True})
-        end_n = place(n_row, x, "vss", SLOT_N)
-        p_devices = [d for d in p_row if not d.get("tie")]
-        x_p = x
-        if len(p_devices) < len(p_row):
-            tie = p_row[0]
-            tie["x"] = x
-            x_p = x + SLOT_P
-        end_p = place(p_devices, x_p, "vdd", SLOT_P)
-        rows["n"] += n_row
-        rows["p"] += p_row
-        x = max(end_n, end_p) + 0.5
-    width = x - 0.5
-
-    # terminal positions before the channel's height is known
-    edge_n = 0.0
-    n_points = {}
-    for device in rows["n"]:
-        n_points[device["name"]] = draw_device(drawing, device, edge_n, +1)
-    w_n = max(d["w"] for d in rows["n"])
-    w_p = max(d["w"] for d in rows["p"] if not d.get("tie"))
-
-    # nets in the channel
-    pins = []
-    for device in rows["n"]:
-        for terminal in device["terminals"]:
-            pins.append((device[terminal], "n", *n_points[device["name"]][terminal]))
-    p_devices = [d for d in rows["p"] if not d.get("tie")]
-    spans = {}
-    for net, _, px, _ in pins:
-        spans.setdefault(net, [px, px])
-    for device in p_devices:
-        for terminal, offset in device["terminals"].items():
-            net = device[terminal]
-            px = device["x"] + offset
-            spans.setdefault(net, [px, px])
-            spans[net] = [min(spans[net][0], px), max(spans[net][1], px)]
-    for net, _, px, _ in pins:
-        spans[net] = [min(spans[net][0], px), max(spans[net][1], px)]
-    sides = {}
-    for net, _, _, _ in pins:
-        sides[net, "n"] = sides.get((net, "n"), 0) + 1
-    for device in p_devices:
-        for terminal in device["terminals"]:
-            sides[device[terminal], "p"] = sides.get((device[terminal], "p"), 0) + 1
-    tie = next(d for d in rows["p"] if d.get("tie"))
-    tie_x = tie["x"] + SLOT_P / 2
-    spans["vdd"] = [min(spans["vdd"][0], tie_x), max(spans["vdd"][1], tie_x)]
-
-    # Every clk branch runs on its own track of the longest branch's length,
-    # so the branches carry equal wire and the equalising NMOS set the delays.
-    clocks = [f"clk{k}" for k in range(1, 8)]
-    longest = max(spans[c][1] - spans[c][0] for c in clocks)
-    for c in clocks:
-        spans[c][1] = spans[c][0] + longest
-    spans = {net: [a - TRACK_END, b + TRACK_END] for net, (a, b) in spans.items()}
-
-    # Nets reached mostly from the PMOS row take the upper tracks, so stubs stay short.
-    upper = {net for net in spans if sides.get((net, "p"), 0) > sides.get((net, "n"), 0)}
-    lower_tracks, lower = assign_tracks({n: v for n, v in spans.items() if n not in upper}, set(clocks))
-    upper_tracks, count_upper = assign_tracks({n: v for n, v in spans.items() if n in upper}, set(clocks))
-    count = lower + count_upper
-    assigned = {**lower_tracks, **{net: count - 1 - k for net, k in upper_tracks.items()}}
-    track_y = {net: 0.9 + TRACK_PITCH * index for net, index in assigned.items()}
-    for net, (a, b) in spans.items():
-        drawing.box(MET2, a, track_y[net] - 0.07, b, track_y[net] + 0.07)
-        if net in ports:
-            drawing.label(MET2, a + 0.1, track_y[net], net)
-
-    # NMOS stubs up to the tracks
-    for net, _, px, py in pins:
-        stub_n(drawing, px, py, track_y[net])
-
-    # PMOS row and its stubs down to the tracks
-    edge_p = 0.9 + TRACK_PITCH * (count - 1) + 0.95
-    for device in p_devices:
-        points = draw_device(drawing, device, edge_p, -1)
-        for terminal in device["terminals"]:
-            px, py = points[terminal]
-            stub_p(drawing, px, py, track_y[device[terminal]])
-
-    # implants, wells and npc
-    x0 = min(d["x"] for d in rows["n"] + p_devices) - 0.3
-    x1 = width + 0.3
-    drawing.box(NSDM, x0, edge_n + 0.125, x1, edge_n - w_n - 0.135)
-    drawing.box(PSDM, x0, edge_p - 0.125, x1, edge_p + w_p + 0.135)
-    drawing.box(NPC, x0, edge_n + 0.19, x1, edge_n + 0.56)
-    drawing.box(NPC, x0, edge_p - 0.19, x1, edge_p - 0.56)
-    lvt = [d for d in rows["n"] if d["lvt"]]
-    drawing.box(LVTN, min(d["x"] for d in lvt) - 0.18, edge_n + 0.18,
-                max(d["x"] + d["length"] for d in lvt) + 0.18, edge_n - max(d["w"] for d in lvt) - 0.18)
-
-    # rails and source ties
-    vss_y, _ = rail(drawing, x0, x1, edge_n - w_n, +1, PSDM, "vss")
-    vdd_y, tap_top = rail(drawing, x0, x1, edge_p + w_p, -1, NSDM, "vdd")
-    drawing.box(NWELL, x0 - 0.2, edge_p - 0.18, x1 + 0.2, tap_top + 0.18)
-    for device, edge, side, y_rail in [(d, edge_n, +1, vss_y) for d in rows["n"]] + \
-                                      [(d, edge_p, -1, vdd_y) for d in p_devices]:
-        if "s" not in device["terminals"]:
-            x = device["x"] + END + CONTACT / 2
-            drawing.box(LI, x - 0.085, edge - side * device["w"] / 2, x + 0.085, y_rail)
-
-    # VDD reaches its channel track through the tie
-    drawing.box(MET2, tie_x - 0.185, track_y["vdd"] - 0.15, tie_x + 0.185, track_y["vdd"] + 0.15)
-    drawing.pads.setdefault(track_y["vdd"], []).append((tie_x - 0.185, tie_x + 0.185))
-    drawing.bridge_pads()
-    drawing.box(MET3, tie_x - 0.165, track_y["vdd"] - 0.165, tie_x + 0.165, vdd_y + 0.165)
-    drawing.square(VIA2, tie_x, track_y["vdd"], 0.2)
-    drawing.square(VIA, tie_x, vdd_y, 0.15)
-    drawing.box(MET2, tie_x - 0.15, vdd_y - 0.185, tie_x + 0.15, vdd_y + 0.185)
-    drawing.square(VIA2, tie_x, vdd_y, 0.2)
+    # implants, wells, npc and rails
+    drawing.box(NSDM, x0, 0.125, x1, -strip.w_n - 0.135)
+    drawing.box(PSDM, x0, strip.edge_p - 0.125, x1, strip.edge_p + strip.w_p + 0.135)
+    drawing.box(NPC, x0, 0.19, x1, 0.56)
+    drawing.box(NPC, x0, strip.edge_p - 0.19, x1, strip.edge_p - 0.56)
+    lvt = [d for d in strip.n_row if d["lvt"]]
+    if lvt:
+        drawing.box(LVTN, min(d["x"] for d in lvt) - 0.18, 0.18,
+                    max(d["x"] + d["length"] for d in lvt) + 0.18, -max(d["w"] for d in lvt) - 0.18)
+    rail(drawing, x0, x1, -strip.w_n, +1, PSDM)
+    tap_top = rail(drawing, x0, x1, strip.edge_p + strip.w_p, -1, NSDM)
+    drawing.box(NWELL, x0 - 0.2, strip.edge_p - 0.18, x1 + 0.2, tap_top + 0.18)
     return drawing
+
+
+# ----------------------------------------------------------------------------
+# Floorplan
+# ----------------------------------------------------------------------------
+# Order of each flip-flop's devices, chosen so that series and neighbouring
+# devices share their diffusion.
+FLOP_N = ["clkn_n", "clkp_n", "slave_in_n", "slave_hold_n", "slave_inv_n", "slave_nand_nb", "slave_nand_na",
+          "master_in_n", "master_hold_n", "master_inv_n", "master_nand_nb", "master_nand_na"]
+FLOP_P = ["clkn_p", "clkp_p", "keeper", "master_nand_pb", "master_nand_pa", "master_inv_p", "master_hold_p",
+          "master_in_p", "slave_nand_pa", "slave_inv_p", "slave_hold_p", "slave_in_p", "slave_nand_pb"]
+
+
+def flop(devices, instance, mirrored=False):
+    by_name = {d["name"]: d for d in devices}
+    n_row = [by_name[f"{instance}_x{n}.0"] for n in FLOP_N]
+    p_row = [by_name[f"{instance}_x{n}.0"] for n in FLOP_P]
+    return (n_row[::-1], p_row[::-1]) if mirrored else (n_row, p_row)
+
+
+def floorplan(devices):
+    """Three strips: the buffers, G1 and G0; the steering network; G6 and G7."""
+    by_name = {d["name"]: d for d in devices}
+    pick = lambda *patterns: [d for p in patterns for d in devices if re.fullmatch(p, d["name"])]
+
+    buffers_n = pick(r"xphib_n\..", r"xpulse_n\..", r"xclk0_n\..")
+    buffers_p = pick(r"xphib_p\..", r"xpulse_p\..", r"xclk0_p\..")
+
+    # Each steering pair keeps its source on the left, side by side, and its
+    # hit device shares a diffusion with the branch it drives.
+    steering = []
+    for k in range(5):
+        pair = [by_name[f"xsteer{k}_pass.0"], by_name[f"xsteer{k}_hit.0"]]
+        chain = pick(rf"xequal{k + 1}_\d\.0")
+        steering += pair + chain
+    steering += [by_name["xgate7.0"], by_name["xsteer5_pass.0"], by_name["xsteer5_hit.0"], by_name["xgate6.0"]]
+    for device in steering:
+        if device["name"].startswith("xsteer"):
+            device["fixed"] = True
+    resets = [by_name[f"xreset{k}.0"] for k in range(1, 8)]
+    for device in resets:
+        device["fixed"] = True
+        device["want"] = device["d"]
+
+    g1, g0, g7 = (flop(devices, f"xg{k}") for k in (1, 0, 7))
+    g6 = flop(devices, "xg6", mirrored=True)
+    strips = [
+        Strip("flops_low", [buffers_n, g1[0], g0[0]], [buffers_p, g1[1], g0[1]], False, LOW_GAPS),
+        Strip("steering", [steering], [resets], True),
+        Strip("flops_high", [g6[0], g7[0]], [g6[1], g7[1]], False, HIGH_GAPS, HIGH_START),
+    ]
+    strips[0].tie_block = strips[2].tie_block = None
+    strips[1].tie_block = resets
+    return strips
 
 
 def main():
@@ -388,15 +481,149 @@ def main():
     cells = read_subckts([ROOT / "spice" / f for f in ("filca_tff.spice", "filca_dff.spice", "filca_counter_front.spice")])
     devices = flatten(cells, CELL)
     for device in devices:
-        assert device["b"] == ("vss" if device["kind"] == "n" else "vdd"), device["name"]
-    drawing = draw(devices, set(cells[CELL]["ports"]))
+        assert device["b"] == RAILS[device["kind"]], device["name"]
+    devices = fingers(devices)
+    ports = set(cells[CELL]["ports"])
+    drawing, figures = draw(devices, ports)
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(drawing.cell)
     out.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(out)
-    x0, y0 = drawing.cell.bounding_box()[0]
-    x1, y1 = drawing.cell.bounding_box()[1]
+    (x0, y0), (x1, y1) = drawing.cell.bounding_box()
     print(f"{CELL}: {len(devices)} devices, {x1 - x0:.2f} x {y1 - y0:.2f} um = {(x1 - x0) * (y1 - y0):.0f} um2, {out}")
+    print("clk wire (um): " + ", ".join(f"{net} {length:.1f}" for net, length in figures.items()))
+
+
+def draw(devices, ports):
+    strips = floorplan(devices)
+    for strip in strips:
+        for block in strip.n_blocks:
+            plan(block, "vss")
+        for block in strip.p_blocks:
+            plan(block, "vdd")
+
+    # Nets that need a track: every port, and every net with two terminals
+    # or more once shared diffusions count as one.
+    counts = {}
+    for strip in strips:
+        for row in (strip.n_row, strip.p_row):
+            for k, device in enumerate(row):
+                nets = [device["g"], device["d"]] + ([] if device["shared"] else [device["s"]])
+                for net in nets:
+                    counts[net] = counts.get(net, 0) + 1
+    stubbed = lambda net: net not in RAILS.values() and (counts.get(net, 0) > 1 or net in ports)
+    for strip in strips:
+        strip.place(strip.start, stubbed)
+        strip.points(stubbed)
+    x_lo = min(min(d["x"] for d in s.n_row + s.p_row) for s in strips) - 0.3
+    x_hi = max(s.end for s in strips) + 0.3
+
+    # risers between strips, clear of the PMOS stubs where they land
+    where = {}
+    for index, strip in enumerate(strips):
+        for net, x, _, _ in strip.found:
+            if net not in RAILS.values():
+                where.setdefault(net, {}).setdefault(index, []).append(x)
+    crossing = {net: found for net, found in where.items() if len(found) > 1}
+    risers = []
+    ranked = ["clk1", "clk6", "clk7", "g1", "gb1", "pulse", "phib", "g0", "gb0", "rst_n"]
+    for net in sorted(crossing, key=lambda n: ranked.index(n) if n in ranked else len(ranked)):
+        found = crossing[net]
+        reach = range(min(found), max(found) + 1)
+        best = None
+        x = x_lo - 2
+        while x <= x_hi + 4:
+            clear = all(abs(x - px) >= RISER_CLEAR for i in found for n, px, row, _ in strips[i].found if row == "p")
+            clear = clear and all(abs(x - rx) >= RISER_PITCH for rx, rreach, _ in risers if set(rreach) & set(reach))
+            if clear:
+                cost = sum(max(0, min(xs) - x, x - max(xs)) for xs in found.values())
+                if best is None or cost < best[0]:
+                    best = (cost, x)
+            x = round(x + 0.05, 3)
+        risers.append((best[1], reach, net))
+        for i in found:
+            strips[i].risers[net] = best[1]
+
+    # Every clk branch carries the wire of the longest one, tracks and riser
+    # together, so that the equalising NMOS set the branch delays.
+    clocks = [f"clk{k}" for k in range(1, 8)]
+    extra = {}
+    for _ in range(4):
+        for strip in strips:
+            strip.assign({net: v for net, v in extra.items() if net in strip.spans({}) and strip is strips[1]})
+        stack(strips)
+        lengths = clock_lengths(strips, clocks)
+        longest = max(lengths.values())
+        home, drawn = strips[1].spans({}), strips[1].track_spans
+        extra = {net: max(drawn[net][1] - drawn[net][0] + longest - lengths[net], home[net][1] - home[net][0])
+                 for net in clocks}
+    figures = clock_lengths(strips, clocks)
+
+    # strips, flipped alternately so that neighbours share a rail
+    top = Drawing(CELL)
+    for strip in strips:
+        local = draw_strip(strip, x_lo, x_hi)
+        for polygon in local.cell.polygons:
+            shape = polygon.copy()
+            if strip.flipped:
+                shape.mirror((0, 0), (1, 0))
+            shape.translate(0, strip.offset)
+            top.cell.add(shape)
+
+    # risers
+    for x, reach, net in risers:
+        ys = [strips[i].to_global(strips[i].track_y[net]) for i in reach if net in strips[i].track_y]
+        top.box(MET3, x - 0.17, min(ys) - 0.17, x + 0.17, max(ys) + 0.17)
+
+    # supply straps at the left end join the rails of the three strips
+    strap_lo = min([x_lo] + [x - 0.6 for x, _, _ in risers])
+    rails = {"vss": [strips[0].to_global(strips[0].vss_y), strips[1].to_global(strips[1].vss_y)],
+             "vdd": [strips[0].to_global(strips[0].vdd_y), strips[2].to_global(strips[2].vdd_y)]}
+    for k, (net, ys) in enumerate(rails.items()):
+        x = strap_lo - 0.5 - 0.7 * k
+        top.box(MET2, x - 0.15, min(ys) - 0.2, x + 0.15, max(ys) + 0.2)
+        for y in ys:
+            top.square(VIA, x, y, 0.15)
+    for net, ys in rails.items():
+        for y in {round(y, 3) for y in ys + [s.to_global(s.vss_y if net == "vss" else s.vdd_y) for s in strips]}:
+            top.box(MET1, strap_lo - 1.6, y - 0.24, x_lo, y + 0.24)
+        top.label(MET1, x_lo + 0.3, ys[0], net)
+
+    # port labels, once each
+    labelled = set()
+    for strip in strips:
+        for net, (a, b) in strip.track_spans.items():
+            if net in ports and net not in labelled:
+                top.label(MET1, a + 0.1, strip.to_global(strip.track_y[net]), net)
+                labelled.add(net)
+    missing = ports - labelled - set(RAILS.values())
+    assert not missing, missing
+    return top, figures
+
+
+def stack(strips):
+    """Offsets that put each strip's rail on its neighbour's."""
+    y = 0.0
+    for k, strip in enumerate(strips):
+        if strip.flipped:
+            strip.offset = y + strip.vdd_y if k % 2 else y + strip.vss_y
+            y += strip.vdd_y - strip.vss_y
+        else:
+            strip.offset = y - strip.vss_y if k % 2 == 0 else y - strip.vdd_y
+            y += strip.vdd_y - strip.vss_y
+
+
+def clock_lengths(strips, clocks):
+    lengths = {}
+    for net in clocks:
+        total, ys = 0.0, []
+        for strip in strips:
+            if net in strip.track_spans:
+                a, b = strip.track_spans[net]
+                total += b - a
+                ys.append(strip.to_global(strip.track_y[net]))
+        lengths[net] = total + (max(ys) - min(ys) if ys else 0.0)
+    return lengths
 
 
 if __name__ == "__main__":
