@@ -258,14 +258,10 @@ class Strip:
 
     def assign(self, extra):
         self.track_spans = self.spans(extra)
-        sides = {}
+        weight = {}
         for net, _, row, _ in self.found:
-            sides[net, row] = sides.get((net, row), 0) + 1
-        upper = {net for net in self.track_spans if sides.get((net, "p"), 0) > sides.get((net, "n"), 0)}
-        lower_tracks, lower = pack({n: v for n, v in self.track_spans.items() if n not in upper})
-        upper_tracks, count_upper = pack({n: v for n, v in self.track_spans.items() if n in upper})
-        count = lower + count_upper
-        assigned = {**lower_tracks, **{net: count - 1 - k for net, k in upper_tracks.items()}}
+            weight[net] = weight.get(net, 0) + (1 if row == "p" else -1)
+        assigned, count = pack(self.track_spans, weight)
         self.track_y = {net: TRACK_FIRST + TRACK_PITCH * k for net, k in assigned.items()}
         self.edge_p = TRACK_FIRST + TRACK_PITCH * (count - 1) + GATE_BAND
         self.w_n = max(d["w"] for d in self.n_row)
@@ -277,24 +273,24 @@ class Strip:
         return self.offset - y if self.flipped else self.offset + y
 
 
-def pack(spans):
-    """Left-edge packing of net spans onto tracks, with the tracks of short nets nearest the row."""
+def pack(spans, weight):
+    """Left-edge packing of net spans onto tracks, ordered so that nets reached
+    mostly from the NMOS row lie low and those reached from the PMOS row lie high."""
     ends = []
-    assigned = {}
+    members = []
     for net in sorted(spans, key=lambda net: spans[net][0]):
         lo, hi = spans[net]
         free = [k for k, end in enumerate(ends) if lo > end + 0.3]
         if free:
-            assigned[net] = free[0]
-            ends[free[0]] = hi
+            k = min(free, key=lambda k: abs(sum(weight.get(n, 0) for n in members[k]) - weight.get(net, 0)))
+            ends[k] = hi
+            members[k].append(net)
         else:
-            assigned[net] = len(ends)
             ends.append(hi)
-    longest = {}
-    for net, k in assigned.items():
-        longest[k] = max(longest.get(k, 0), spans[net][1] - spans[net][0])
-    order = {k: rank for rank, k in enumerate(sorted(longest, key=longest.get))}
-    return {net: order[k] for net, k in assigned.items()}, len(ends)
+            members.append([net])
+    lean = [sum(weight.get(n, 0) * (spans[n][1] - spans[n][0]) for n in nets) for nets in members]
+    order = {k: rank for rank, k in enumerate(sorted(range(len(members)), key=lambda k: lean[k]))}
+    return {net: order[k] for k, nets in enumerate(members) for net in nets}, len(members)
 
 
 # ----------------------------------------------------------------------------
@@ -425,12 +421,12 @@ def draw_strip(strip, x0, x1):
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
-# Order of each flip-flop's devices, chosen so that series and neighbouring
-# devices share their diffusion.
-FLOP_N = ["clkn_n", "clkp_n", "slave_in_n", "slave_hold_n", "slave_inv_n", "slave_nand_nb", "slave_nand_na",
-          "master_in_n", "master_hold_n", "master_inv_n", "master_nand_nb", "master_nand_na"]
-FLOP_P = ["clkn_p", "clkp_p", "keeper", "master_nand_pb", "master_nand_pa", "master_inv_p", "master_hold_p",
-          "master_in_p", "slave_nand_pa", "slave_inv_p", "slave_hold_p", "slave_in_p", "slave_nand_pb"]
+# Order of each flip-flop's devices: the clock inverters in the middle, between
+# the pass gates they drive, and series devices side by side to share diffusion.
+FLOP_N = ["master_nand_na", "master_nand_nb", "master_inv_n", "master_hold_n", "master_in_n", "clkn_n", "clkp_n",
+          "slave_in_n", "slave_hold_n", "slave_inv_n", "slave_nand_nb", "slave_nand_na"]
+FLOP_P = ["master_nand_pb", "master_nand_pa", "master_inv_p", "master_hold_p", "master_in_p", "clkp_p", "clkn_p",
+          "keeper", "slave_in_p", "slave_hold_p", "slave_inv_p", "slave_nand_pa", "slave_nand_pb"]
 
 
 def flop(devices, instance, mirrored=False):
@@ -548,7 +544,7 @@ def draw(devices, ports):
     # together, so that the equalising NMOS set the branch delays.
     clocks = [f"clk{k}" for k in range(1, 8)]
     extra = {}
-    for _ in range(4):
+    for _ in range(8):
         for strip in strips:
             strip.assign({net: v for net, v in extra.items() if net in strip.spans({}) and strip is strips[1]})
         stack(strips)
