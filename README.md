@@ -71,26 +71,31 @@ benches/ramp_post.py on that run's waveforms after the fix in the note on the fi
 script on those runs' waveforms).
 
 The counter front (steering network, G0, G1, G6 and G7) has since been drawn by layout/draw_counter_front.py
-(picture in doc/counter_front_layout.png), and every bench that holds it simulates its extracted netlist.
-signoff/counter_front.toml checks its DRC, LVS and extraction, and holds its own row on the front alone, with
-G2 to G5 and the samplers as schematic loads. Its figures are given below, from `signoff run
-signoff/counter_front.toml` (extracted front) and from `signoff sim signoff/filca.toml counter --corner tt` and
-`--corner ss_cold`, run once as they are and once with `--schematic` (the front's schematic no longer carries
-wire estimates). The ff_hot schematic run was not made.
+(picture in doc/counter_front_layout.png, from `make picture` at commit d1a913c), and every bench that holds it simulates its
+extracted netlist. The front is drawn in three stacked strips that share rails, with shared diffusions, and
+with each flip-flop as a block of about 12 um. signoff/counter_front.toml checks its DRC, LVS and extraction,
+and holds its own row on the front alone, with G2 to G5 and the samplers as schematic loads. The figures
+below come from the commands named in the last column. The schematic runs use `--schematic` (the front's
+schematic carries no wire estimates).
 
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| area | 2311 um2 (129.9 x 17.8 um) | | |
-| wiring capacitance, extracted | 419 fF | | |
-| counter_front_sequence, Gray errors at 120 MHz (limit 0) | 0 | 0 | 0 |
-| counter_sequence (whole counter bench), extracted / schematic front | 0 / 0 | 0 / 0 | |
-| longest counter delay, extracted front | 1.94 ns | 3.77 ns | 1.47 ns |
-| longest counter delay, schematic front | 0.65 ns | 1.21 ns | |
-| counter current over the run, extracted / schematic front | 53.7 / 17.0 uA | 44.0 / 13.4 uA | |
+| Figure | tt | ss_cold | ff_hot | Command |
+|---|---|---|---|---|
+| area | 907 um2 (37.5 x 24.2 um) | | | `signoff run signoff/counter_front.toml -j 1` of commit d1a913c (figure area_um2) |
+| wiring capacitance, extracted | 189 fF | | | the same run (figure wiring_fF) |
+| counter_front_sequence, Gray errors at 120 MHz (limit 0) | 0 | 0 | 0 | the same run |
+| longest front delay (G7), extracted front | 1.23 ns | 2.38 ns | 0.93 ns | the same run |
+| longest front delay, schematic front | not run | 1.21 ns (G5) | not run | `signoff sim signoff/counter_front.toml counter_front --corner ss_cold --schematic` |
+| counter current over the front bench, extracted / schematic front | 37.0 uA / not run | 30.3 / 13.4 uA | 43.5 uA / not run | both of the above |
+| counter_sequence (whole counter bench), extracted / schematic front | 0 / 0 | 0 / 0 | | `signoff sim signoff/filca.toml counter --corner tt` and `--corner ss_cold`, and the `--schematic` runs of commit fa28dac |
+| longest counter delay, extracted / schematic front | 1.23 / 0.65 ns | 2.38 / 1.21 ns | | the same runs |
+| counter current over the run, extracted / schematic front | 37.0 / 17.0 uA | 30.3 / 13.4 uA | | the same runs |
 
-The drawn front is about three times slower than its schematic, because every net crosses one long routing
-channel (see the note on the slow drawn counter front). counter_rate, whose window is 3.32 ns, has not been run
-with it.
+The drawn front was about three times slower than its schematic in its first drawing, which was one long row
+with 419 fF of wiring and a longest delay of 3.77 ns at ss_cold. The stacked drawing is still 1.16 ns slower
+than its schematic at ss_cold, against an aim of 0.5 ns, mostly in the drawn flip-flops' clock nets (see the
+note on the slow drawn counter front). The schematic front bench was run at ss_cold only, and the whole
+counter bench was not run at ff_hot. counter_rate, whose window is 3.32 ns, has not been run
+with the drawn front.
 
 The resolution is 11 bits per sample at 1 MS/s. signoff/pending lists every row that is unmet or not built,
 with its figure and reason.

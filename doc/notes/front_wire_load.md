@@ -32,10 +32,10 @@ met3 through windows kept clear of the PMOS stubs beside G1. The seven clk branc
 (tracks and risers).
 
 ## Results
-The figures below are at ss_cold unless stated. The drawn front's row and delays come from `signoff run
-signoff/counter_front.toml -j 2` of commit 49a65cf, the schematic's from `signoff sim
-signoff/counter_front.toml counter_front --corner ss_cold --schematic`, and area and wiring from the same run
-(figures filca_counter_front.area_um2 and wiring_fF).
+The stacked drawing's figures come from `signoff run signoff/counter_front.toml -j 1` of commit d1a913c
+(area, wiring and its own bench at the three corners), the schematic's from `signoff sim
+signoff/counter_front.toml counter_front --corner ss_cold --schematic`, and the first drawing's from the
+runs recorded when it was committed (fa28dac).
 
 | Figure | First drawing | Stacked drawing | Schematic |
 |---|---|---|---|
@@ -58,5 +58,7 @@ beside its clkn track (about 1.6 fF, which the inverter doubles), and the clk br
 wire run side by side (about 2 fF between neighbours). rst_n (22 fF) and phib (17 fF) cross the whole front.
 
 Two trials were not kept. Spacing the tracks 0.52 or 0.62 um apart, or the stubs 0.48 um apart, raised the
-wiring to 196 to 210 fF. Placing G1, G6 and G7 over the ends of their branches cut the clk branches to 15.9
-um, but G6 and G7 then exchanged their data across the steering strip, and G7 read 2.51 ns at ss_cold.
+wiring to 196 to 210 fF (`signoff run signoff/counter_front.toml --only drc,lvs,pex` on each). Placing G1, G6
+and G7 over the ends of their branches cut the clk branches to 15.9 um, but G6 and G7 then exchanged their
+data across the steering strip, and G7 read 2.51 ns at ss_cold (`signoff sim signoff/counter_front.toml
+counter_front --corner ss_cold`).
