@@ -204,8 +204,9 @@ def contact_rows(width):
 # diffusion edge at y = 0. NMOS terminals climb to the channel in li1 and PMOS
 # terminals descend in met2, so the two never cross on one layer.
 class Strip:
-    def __init__(self, name, n_blocks, p_blocks, flipped, gaps=(), start=0.0):
+    def __init__(self, name, n_blocks, p_blocks, flipped, gaps=(), start=0.0, tie_block=None):
         self.name, self.flipped, self.gaps, self.start = name, flipped, list(gaps), start
+        self.tie_block = tie_block
         self.n_blocks, self.p_blocks = n_blocks, p_blocks
         self.n_row = [d for block in n_blocks for d in block]
         self.p_row = [d for block in p_blocks for d in block]
@@ -464,11 +465,9 @@ def floorplan(devices):
     g6 = flop(devices, "xg6", mirrored=True)
     strips = [
         Strip("flops_low", [buffers_n, g1[0], g0[0]], [buffers_p, g1[1], g0[1]], False, LOW_GAPS),
-        Strip("steering", [steering], [resets], True),
+        Strip("steering", [steering], [resets], True, tie_block=resets),
         Strip("flops_high", [g6[0], g7[0]], [g6[1], g7[1]], False, HIGH_GAPS, HIGH_START),
     ]
-    strips[0].tie_block = strips[2].tie_block = None
-    strips[1].tie_block = resets
     return strips
 
 
