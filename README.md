@@ -80,12 +80,12 @@ schematic carries no wire estimates).
 
 | Figure | tt | ss_cold | ff_hot | Command |
 |---|---|---|---|---|
-| area | 907 um2 (37.5 x 24.2 um) | | | `signoff run signoff/counter_front.toml -j 1` of commit d1a913c (figure area_um2) |
+| area | 907 um2 (37.5 x 24.2 um) | | | `signoff run signoff/counter_front.toml -j 2` of commit 4a8d02e (figure area_um2) |
 | wiring capacitance, extracted | 189 fF | | | the same run (figure wiring_fF) |
 | counter_front_sequence, Gray errors at 120 MHz (limit 0) | 0 | 0 | 0 | the same run |
 | longest front delay (G7), extracted front | 1.23 ns | 2.38 ns | 0.93 ns | the same run |
-| longest front delay, schematic front | not run | 1.21 ns (G5) | 0.49 ns (G5) | `signoff sim signoff/counter_front.toml counter_front --corner ss_cold --schematic` and `--corner ff_hot` |
-| counter current over the front bench, extracted / schematic front | 37.0 uA / not run | 30.3 / 13.4 uA | 43.5 / 21.3 uA | both of the above |
+| longest front delay, schematic front | 0.65 ns (G5) | 1.21 ns (G5) | 0.49 ns (G5) | `signoff sim signoff/counter_front.toml counter_front --corner tt --schematic`, and the same at ss_cold and ff_hot |
+| counter current over the front bench, extracted / schematic front | 37.0 / 17.0 uA | 30.3 / 13.4 uA | 43.5 / 21.3 uA | both of the above |
 | counter_sequence (whole counter bench), extracted / schematic front | 0 / 0 | 0 / 0 | | `signoff sim signoff/filca.toml counter --corner tt` and `--corner ss_cold`, and the `--schematic` runs of commit fa28dac |
 | longest counter delay, extracted / schematic front | 1.23 / 0.65 ns | 2.38 / 1.21 ns | | the same runs |
 | counter current over the run, extracted / schematic front | 37.0 / 17.0 uA | 30.3 / 13.4 uA | | the same runs |
@@ -93,8 +93,7 @@ schematic carries no wire estimates).
 The drawn front was about three times slower than its schematic in its first drawing, which was one long row
 with 419 fF of wiring and a longest delay of 3.77 ns at ss_cold. The stacked drawing is still 1.16 ns slower
 than its schematic at ss_cold, against an aim of 0.5 ns, mostly in the drawn flip-flops' clock nets (see the
-note on the slow drawn counter front). The schematic front bench was not run at tt, and the whole counter
-bench was not run at ff_hot. counter_rate, whose window is 3.32 ns, has not been run
+note on the slow drawn counter front). The whole counter bench was not run at ff_hot. counter_rate, whose window is 3.32 ns, has not been run
 with the drawn front.
 
 The resolution is 11 bits per sample at 1 MS/s. signoff/pending lists every row that is unmet or not built,

@@ -32,22 +32,20 @@ met3 through windows kept clear of the PMOS stubs beside G1. The seven clk branc
 (tracks and risers).
 
 ## Results
-The stacked drawing's figures come from `signoff run signoff/counter_front.toml -j 1` of commit d1a913c
+The stacked drawing's figures come from `signoff run signoff/counter_front.toml -j 2` of commit 4a8d02e
 (area, wiring and its own bench at the three corners), the schematic's from `signoff sim
-signoff/counter_front.toml counter_front --corner ss_cold --schematic`, and the first drawing's from the
-runs recorded when it was committed (fa28dac).
+signoff/counter_front.toml counter_front --schematic` at each corner, and the first drawing's from the runs
+recorded when it was committed (fa28dac).
 
 | Figure | First drawing | Stacked drawing | Schematic |
 |---|---|---|---|
 | area | 2311 um2 (129.9 x 17.8 um) | 907 um2 (37.5 x 24.2 um) | |
 | wiring capacitance | 419 fF | 189 fF | |
-| Gray errors at 120 MHz, tt / ss_cold / ff_hot | 0 / 0 / 0 | 0 / 0 / 0 | ss_cold 0, ff_hot 0 |
-| longest delay (G7), tt / ss_cold / ff_hot | 1.94 / 3.77 / 1.47 ns | 1.23 / 2.38 / 0.93 ns | ss_cold 1.21 ns, ff_hot 0.49 ns (G5) |
+| Gray errors at 120 MHz, tt / ss_cold / ff_hot | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
+| longest delay (G7), tt / ss_cold / ff_hot | 1.94 / 3.77 / 1.47 ns | 1.23 / 2.38 / 0.93 ns | 0.65 / 1.21 / 0.49 ns (G5) |
 | delay of G0 / G1 / G6 at ss_cold | 2.96 / 3.60 / 3.61 ns | 1.88 / 2.27 / 2.21 ns | 0.68 / 0.92 / 0.99 ns |
 | delay of G2 to G5 (schematic flip-flops) at ss_cold | 1.97 to 2.06 ns | 1.58 to 1.67 ns | 1.20 to 1.21 ns |
-| counter current, tt / ss_cold / ff_hot | not kept | 37.0 / 30.3 / 43.5 uA | ss_cold 13.4 uA, ff_hot 21.3 uA |
-
-The schematic was run at ss_cold and ff_hot (`--corner ff_hot`), not at tt.
+| counter current, tt / ss_cold / ff_hot | not kept | 37.0 / 30.3 / 43.5 uA | 17.0 / 13.4 / 21.3 uA |
 
 ## Remaining gap
 The stacked front is still 1.16 ns slower than its schematic at ss_cold, against an aim of 0.5 ns, and holds
