@@ -75,6 +75,32 @@ rows were not rerun on the resized V-to-I and ring stage.
 (3) From `signoff sim signoff/filca.toml startup --corner C -j 1` with the resized V-to-I and ring stage
 (commits 0bc7909 and 86310d5, input 5.5/20 and bleed 0.42/14, the ring as now). tt was not rerun.
 
+The counter front (steering network, G0, G1, G6 and G7) has since been drawn by layout/draw_counter_front.py
+(picture in doc/counter_front_layout.png, from `make picture` at commit d1a913c), and every bench that holds it simulates its
+extracted netlist. The front is drawn in three stacked strips that share rails, with shared diffusions, and
+with each flip-flop as a block of about 12 um. signoff/counter_front.toml checks its DRC, LVS and extraction,
+and holds its own row on the front alone, with G2 to G5 and the samplers as schematic loads. The figures
+below come from the commands named in the last column. The schematic runs use `--schematic` (the front's
+schematic carries no wire estimates).
+
+| Figure | tt | ss_cold | ff_hot | Command |
+|---|---|---|---|---|
+| area | 907 um2 (37.5 x 24.2 um) | | | `signoff run signoff/counter_front.toml -j 2` of commit 4a8d02e (figure area_um2) |
+| wiring capacitance, extracted | 189 fF | | | the same run (figure wiring_fF) |
+| counter_front_sequence, Gray errors at 120 MHz (limit 0) | 0 | 0 | 0 | the same run |
+| longest front delay (G7), extracted front | 1.23 ns | 2.38 ns | 0.93 ns | the same run |
+| longest front delay, schematic front | 0.65 ns (G5) | 1.21 ns (G5) | 0.49 ns (G5) | `signoff sim signoff/counter_front.toml counter_front --corner tt --schematic`, and the same at ss_cold and ff_hot |
+| counter current over the front bench, extracted / schematic front | 37.0 / 17.0 uA | 30.3 / 13.4 uA | 43.5 / 21.3 uA | both of the above |
+| counter_sequence (whole counter bench), extracted / schematic front | 0 / 0 | 0 / 0 | | `signoff sim signoff/filca.toml counter --corner tt` and `--corner ss_cold`, and the `--schematic` runs of commit fa28dac |
+| longest counter delay, extracted / schematic front | 1.23 / 0.65 ns | 2.38 / 1.21 ns | | the same runs |
+| counter current over the run, extracted / schematic front | 37.0 / 17.0 uA | 30.3 / 13.4 uA | | the same runs |
+
+The drawn front was about three times slower than its schematic in its first drawing, which was one long row
+with 419 fF of wiring and a longest delay of 3.77 ns at ss_cold. The stacked drawing is still 1.16 ns slower
+than its schematic at ss_cold, against an aim of 0.5 ns, mostly in the drawn flip-flops' clock nets (see the
+note on the slow drawn counter front). The whole counter bench was not run at ff_hot. counter_rate, whose window is 3.32 ns, has not been run
+with the drawn front.
+
 The resolution is 11 bits per sample at 1 MS/s. signoff/pending lists every row that is unmet or not built,
 with its figure and reason.
 
