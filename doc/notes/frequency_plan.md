@@ -162,6 +162,29 @@ ITOP. In the same DC sweep with the rail at 0.7 V, one 6/1 device carries 0.25 t
 about 0.43 at 0.8 V and 0.60 to 0.65 at 1.1 V (up to 17.8 uA), where a unit used to carry about 0.31 at every
 input. The shifter is sized elsewhere, so this is reported rather than changed.
 
+### 4.4 Integrated circuit
+
+After the linearity, level-shifter and drawn-front branches were merged, the bleed was split into two 0.42/9
+segments (the note on the bleed at the kit's longest length), and the shifter's input pair and its dummies
+load the ring at 2.5/0.15. The vco bench on that circuit (`signoff sim signoff/filca.toml vco --corner
+tt,ss_cold,ff_hot -j 2`, integration branch at the bleed split, schematic) gave the figures below.
+
+| Corner | f at 0.5 / 1.1 V / VDD (MHz) | HD2 (dBc) | HD3 (dBc) | SNDR estimate (dB) |
+|---|---|---|---|---|
+| tt | 7.41 / 63.28 / 104.19 | -67.42 | -59.29 | 58.67 |
+| ss_cold | 3.55 / 60.05 / 80.83 | -61.76 | -55.43 | 54.52 |
+| ff_hot | 10.69 / 62.27 / 106.84 | -62.24 | -64.22 | 60.10 |
+
+HD3 at ss_cold still misses the -56 dBc budget, by 0.57 dB, after the three attempts of section 3. The window
+deck over eight mismatch samples at ss_cold (`signoff sim benches/sweeps.toml vco_window --corner ss_cold
+--samples 8 -j 2`, same circuit) gave the figures below. Two samples miss the HD2 budget of -50 dBc.
+
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| HD2 (dBc) | -49.87 | -57.21 | -69.57 | -56.60 | -76.72 | -47.85 | -59.84 | -61.02 |
+| HD3 (dBc) | -53.53 | -54.91 | -55.57 | -54.64 | -56.13 | -52.86 | -55.19 | -55.02 |
+| SNDR estimate (dB) | 48.32 | 52.90 | 55.40 | 52.50 | 56.09 | 46.66 | 53.91 | 54.04 |
+
 ## 5. Runs
 
 Every figure above comes from one of the runs below.
