@@ -38,21 +38,21 @@ stands in signoff/pending.
      - high
      - Degeneration, bleed and mirror ratio chosen from V-to-I and ring
        sweeps at the three corners against the corner budgets.
-     - Sweeps sizing/sweep_vtoi.py and sizing/sweep_ring.py at the three corners, and the vco bench at every corner (rows vco_min_input and vco_max_input). The plan's own margins are missed by 0.34 MHz (ff_hot, 0.5 V) and 1.5 MHz (ss_cold, 1.1 V), which the frequency-plan note records and signoff/pending lists.
+     - Sweeps sizing/sweep_vtoi.py and sizing/sweep_ring.py at the three corners, and the vco bench at every corner (rows vco_min_input and vco_max_input). After the resizing of the revision the plan's own margins are met: 10.69 MHz at 0.5 V on ff_hot against 11 MHz and 60.05 MHz at 1.1 V on ss_cold against 52 MHz (vco bench, schematic, frequency-plan note section 4.4).
    * - DR-3
      - V-to-I curvature cancelled at tt only, so HD2 and HD3 fail at
        ss_cold and SNDR comes out at 37 to 46 dB.
      - high
      - Linearity budget kept per corner and per block, ring compression from
        devices that track the input device.
-     - The vco bench prints hd2_dbc and hd3_dbc at every corner. The budget did not close in the first circuit (HD2 -34.5 dBc at ss_cold, vco bench in the CI run of commit c23c167) after four recorded attempts, so the architecture is due for another review. The sndr row needs the model, which is not built yet (pending).
+     - The vco bench prints hd2_dbc, hd3_dbc and a static-curve SNDR estimate at every corner. The first circuit missed the budget (HD2 -34.5 dBc at ss_cold, vco bench in the CI run of commit c23c167), and the revision reviewed in section 3 resized the V-to-I and the ring. HD2 now meets -50 dBc at every corner, and HD3 misses -56 dBc at ss_cold by 0.57 dB after three recorded attempts (frequency-plan note section 4.4, pending). The sndr row needs the model, which is not built yet (pending).
    * - DR-4
      - A 9.7 MHz sample clock cannot see a counter delay beyond half a period
        on a branch that fires four times in 256 counts.
      - high
      - tau measured at every PHI edge and judged against the window, sample
        instants placed just after PHI edges and end-stage events.
-     - counter_rate command bench: tau at every PHI edge from the stage-0 crossing, window from the sampler aperture to half a period less aperture and skew, sample instants just after PHI edges and around the end-stage counts 64 (G6) and 128 (G7), offsets stepped 0 to 1 ns, 136 edges per run. In the CI run of commit c23c167 the row is unmet at 85 C (tau up to 4.13 ns against a 3.32 ns window) and stands in signoff/pending. A copy with the end-stage branch slowed was run once outside CI on the counter bench (4 Gray errors, tau 3.39 ns at 200 MHz). The planted fault is not built yet (pending).
+     - counter_rate command bench: four seeded windows through the end-stage events (counts 64, 128, 192 and the wrap), tau at every PHI edge from the stage-0 crossing against a window from the sampler aperture to half a period less aperture and skew, codes sampled at the end-stage edges, and the toggling bit checked against the Gray sequence. With the schematic front it is met (0 errors, tau up to 2.52 ns). With the drawn front it is unmet (21 to 22 errors per run, tau up to 3.77 ns) and stands in signoff/pending. The planted fault front_clk7_slow (the clk7 branch's gate lengthened) is caught by the front's own row counter_front_sequence in signoff/counter_front.toml.
    * - DR-5
      - The first code after reset takes the pre-release phase as reference
        and reads 384 LSB low.
@@ -65,14 +65,14 @@ stands in signoff/pending.
        low code.
      - medium
      - Ceiling on ITOP set from IREF.
-     - The ITOP ceiling in filca_vtoi. The vco bench prints f_vdd_mhz at every corner (61 to 73 MHz). The 1.0 to 1.4 V ramp at ff_hot has not been run yet (pending).
+     - The ITOP ceiling in filca_vtoi. The vco bench prints f_vdd_mhz at every corner (80.8 to 106.8 MHz, frequency-plan note section 4.4), above f at 1.1 V at every corner. The 1.0 to 1.4 V ramp at ff_hot has not been run yet (pending).
    * - DR-7
      - A seeded three-wave state keeps PHI toggling and passes a start-up row
        that looks only at the count.
      - high
      - settle_periods also requires exactly one wavefront, seeds of one,
        three and five wavefronts at 0.5 V and 1.1 V.
-     - startup command bench: seeds of one, three and five wavefronts at 0.5 V and 1.1 V, settle_periods requires one wavefront in stage order as well as an upward count. Rows startup and wave_decay (three and five wavefronts with no reset, judged on the ring alone). The planted fault (a widened latch) is not built yet (pending).
+     - startup command bench: seeds of one, three and five wavefronts at 0.5 V and 1.1 V, settle_periods requires one wavefront in stage order as well as an upward count. Rows startup and wave_decay (three and five wavefronts with no reset, judged on the ring alone).
    * - DR-8
      - Without a counter reset a wrong-parity power-up state counts down for
        up to 32 ring periods.
