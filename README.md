@@ -45,61 +45,48 @@ exactly one wavefront. A shorter pulse can leave the clear half done (see the re
 
 ## 3. Results
 
-Every figure below is from the schematic (no block is drawn yet) and comes from the CI run of commit c23c167
-(`bash .ci/run` on a clean clone), except where a row says otherwise. The ramp figures were computed again by
-benches/ramp_post.py on that run's waveforms after the fix in the note on the first ring edge after reset.
+The figures below come from the clean-clone CI run of commit 7df2f19 (`bash .ci/run`, 8 cores), except where
+a note says otherwise. The counter front (steering network, G0, G1, G6 and G7) is drawn, and every bench that
+holds it simulated its extracted netlist, marked (x). Every other block is simulated from its schematic.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| coarse_errors (eight-sample ramp) | 0 | 0 | 0 | 0 | met |
-| conversion_error (ramp, worst code) | at most 2 LSB | 0.61 LSB | 0.84 LSB | 0.76 LSB | met |
-| supply_current (0.8 V) | at most 100 uA | 27.9 uA | | | met |
-| vco_min_input (0.5 V) | 2 to 12 MHz | 7.604 MHz | 3.743 MHz | 10.909 MHz | met (2) |
-| vco_max_input (1.1 V) | 50 to 120 MHz | 64.50 MHz | 61.25 MHz | 63.42 MHz | met (2) |
-| f at VIN = VDD (unjudged) | under 128 MHz | 106.10 MHz | 82.39 MHz | 108.74 MHz | met (2) |
-| HD2 / HD3, 0.65 to 0.95 V (unjudged) | -50 / -56 dBc (plan) | -67.11 / -59.26 dBc | -61.94 / -55.28 dBc | -63.59 / -64.13 dBc | HD3 unmet at ss_cold (2) |
-| SNDR from the static V-to-f curve (estimate, unjudged) | 46 dB (row, model) | 58.60 dB | 54.43 dB | 60.84 dB | estimate (2) |
-| counter_rate (120 MHz, 1.5 V, -20 and 85 C, 8 samples) | 0 decode errors | | up to 136, tau up to 4.13 ns | | unmet, pending |
-| startup (worst of eight seeded states, four at each input) | at most 8 periods | 0.74 (1) | 0.644 (3) | 0.234 (3) | met |
-| power_up (P = N and VDD ramp, own row) | at most 8 periods | 0.74 (1) | 0.243 (3) | 0.234 (3) | met |
-| wave_decay (three and five waves, own row) | at most 8 periods | 2.56 (1) | 1.000 (3) | 0.921 (3) | met |
-| counter_sequence (counter alone, own row) | 0 | 0 | 0 | 0 | met (1) |
-| sampler_decisions (own row) | 0 | 0 | 0 | 0 | met (1) |
-| sampler_held_in_ramp (own row) | 0 edges | 0 | 0 | 0 | met |
+| coarse_errors (eight-sample ramp) (x) | 0 | 0 | 0 | 0 | met |
+| conversion_error (ramp, worst code) (x) | at most 2 LSB | 0.665 LSB | 0.660 LSB | 0.842 LSB | met |
+| supply_current (0.8 V) (x) | at most 100 uA | 35.21 uA | | | met |
+| vco_min_input (0.5 V) | 2 to 12 MHz | 7.41 MHz | 3.55 MHz | 10.69 MHz | met |
+| vco_max_input (1.1 V) | 50 to 120 MHz | 63.28 MHz | 60.05 MHz | 62.27 MHz | met |
+| f at VIN = VDD (unjudged) | under 128 MHz | 104.19 MHz | 80.83 MHz | 106.84 MHz | met |
+| HD2 / HD3, 0.65 to 0.95 V (unjudged) | -50 / -56 dBc (plan) | -67.42 / -59.29 dBc | -61.76 / -55.43 dBc | -62.24 / -64.22 dBc | HD3 unmet at ss_cold |
+| SNDR from the static V-to-f curve (estimate, unjudged) | 46 dB (row, model) | 58.67 dB | 54.52 dB | 60.10 dB | estimate |
+| counter_rate (120 MHz, 1.5 V, -20 and 85 C, 8 samples) (x) | 0 decode errors | | 21 to 22 per run, tau 3.58 to 3.77 ns | | unmet, pending |
+| phi_lowest_input (0.45 V in, 8 samples, own row) (x) | 0 edges | 0 | 0 | 0 | met |
+| startup (worst of eight seeded states at each input) (x) | at most 8 periods | 0.656 | 0.676 | 0.729 | met |
+| power_up (P = N and VDD ramp, own row) (x) | at most 8 periods | 0.119 | 0.675 | 0.080 | met |
+| wave_decay (three and five waves, own row) (x) | at most 8 periods | 0.977 | 1.035 | 0.924 | met |
+| counter_sequence (counter alone, own row) (x) | 0 | 0 | 0 | 0 | met |
+| longest counter delay (unjudged) (x) | | 1.233 ns | 2.377 ns | 0.929 ns | |
+| sampler_decisions (own row) | 0 | 0 | 0 | 0 | met |
+| sampler_held_in_ramp (own row) (x) | 0 edges | 0 | 0 | 0 | met |
+| counter_front_sequence (front alone, own row, signoff/counter_front.toml) (x) | 0 | 0 | 0 | 0 | met |
 | sndr, model_agreement, decoder rows | | | | | not built, pending |
 
-(1) From `signoff sim` runs of the final netlists after that CI run (the sampler figures from its post
-script on those runs' waveforms), before the V-to-I and ring stage were resized.
-(2) From `signoff sim signoff/filca.toml vco --corner C -j 1` on the sizes of commit 7e0349a, after the resizing. The other
-rows were not rerun on the resized V-to-I and ring stage.
-(3) From `signoff sim signoff/filca.toml startup --corner C -j 1` with the resized V-to-I and ring stage
-(commits 0bc7909 and 86310d5, input 5.5/20 and bleed 0.42/14, the ring as now). tt was not rerun.
+With the schematic front the same circuit meets counter_rate, with 0 errors in all 16 runs and tau up to
+2.52 ns against a window of 3.22 to 3.41 ns (`signoff sim signoff/filca.toml counter_rate --corner ss_cold
+--schematic` at commit 6c79fc5, whose circuit is that of commit 7df2f19). The drawn front
+adds about 1.2 ns to G0, G1, G6 and G7 at ss_cold, as the note on the slow drawn counter front records. HD2
+over eight mismatch samples at ss_cold runs from -76.72 to -47.85 dBc, and two samples miss the plan's
+-50 dBc (frequency-plan note, section 4.4).
 
-The counter front (steering network, G0, G1, G6 and G7) has since been drawn by layout/draw_counter_front.py
-(picture in doc/counter_front_layout.png, from `make picture` at commit d1a913c), and every bench that holds it simulates its
-extracted netlist. The front is drawn in three stacked strips that share rails, with shared diffusions, and
-with each flip-flop as a block of about 12 um. signoff/counter_front.toml checks its DRC, LVS and extraction,
-and holds its own row on the front alone, with G2 to G5 and the samplers as schematic loads. The figures
-below come from the commands named in the last column. The schematic runs use `--schematic` (the front's
-schematic carries no wire estimates).
+The drawn front's own configuration gives the figures below, from `signoff run signoff/counter_front.toml` in
+the same CI run (DRC, LVS and extraction passed, and both planted faults were caught).
 
-| Figure | tt | ss_cold | ff_hot | Command |
-|---|---|---|---|---|
-| area | 907 um2 (37.5 x 24.2 um) | | | `signoff run signoff/counter_front.toml -j 2` of commit 4a8d02e (figure area_um2) |
-| wiring capacitance, extracted | 189 fF | | | the same run (figure wiring_fF) |
-| counter_front_sequence, Gray errors at 120 MHz (limit 0) | 0 | 0 | 0 | the same run |
-| longest front delay (G7), extracted front | 1.23 ns | 2.38 ns | 0.93 ns | the same run |
-| longest front delay, schematic front | 0.65 ns (G5) | 1.21 ns (G5) | 0.49 ns (G5) | `signoff sim signoff/counter_front.toml counter_front --corner tt --schematic`, and the same at ss_cold and ff_hot |
-| counter current over the front bench, extracted / schematic front | 37.0 / 17.0 uA | 30.3 / 13.4 uA | 43.5 / 21.3 uA | both of the above |
-| counter_sequence (whole counter bench), extracted / schematic front | 0 / 0 | 0 / 0 | | `signoff sim signoff/filca.toml counter --corner tt` and `--corner ss_cold`, and the `--schematic` runs of commit fa28dac |
-| longest counter delay, extracted / schematic front | 1.23 / 0.65 ns | 2.38 / 1.21 ns | | the same runs |
-| counter current over the run, extracted / schematic front | 37.0 / 17.0 uA | 30.3 / 13.4 uA | | the same runs |
-
-The drawn front was about three times slower than its schematic in its first drawing, which was one long row
-with 419 fF of wiring and a longest delay of 3.77 ns at ss_cold. The stacked drawing is still 1.16 ns slower
-than its schematic at ss_cold, against an aim of 0.5 ns, mostly in the drawn flip-flops' clock nets (see the
-note on the slow drawn counter front). The whole counter bench was not run at ff_hot. counter_rate, whose window is 3.32 ns, has not been run
-with the drawn front.
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| area | 907 um2 (37.5 x 24.2 um) | | |
+| wiring capacitance (extraction, commit 4a8d02e) | 189 fF | | |
+| longest front delay (G7), extracted front | 1.23 ns | 2.38 ns | 0.93 ns |
+| longest front delay, schematic front (`--schematic`) | 0.65 ns | 1.21 ns | 0.49 ns |
 
 The resolution is 11 bits per sample at 1 MS/s. signoff/pending lists every row that is unmet or not built,
 with its figure and reason.

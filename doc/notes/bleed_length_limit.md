@@ -2,7 +2,7 @@
 
 ## Failure
 With the bleed drawn as one nfet_01v8 of 0.42/20, counter_rate on the schematic (`signoff sim
-signoff/filca.toml counter_rate --corner ss_cold --schematic`, integration branch after the linearity merge)
+signoff/filca.toml counter_rate --corner ss_cold --schematic`, commit 8f6cd53)
 gave no value in 10 of its 18 runs. The rail deck's operating point failed ('Transient op failed, timestep too
 small'), and a direct run of a failing deck stopped on a BSIM4 parameter check: Pclm = -0.0043 in the bleed's
 model bin under that mismatch draw.

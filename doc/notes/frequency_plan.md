@@ -160,14 +160,16 @@ The level shifter's starve devices (pfet_01v8_lvt 6/1 um from vdd at pbias) no l
 ITOP. In the same DC sweep with the rail at 0.7 V, one 6/1 device carries 0.25 to 0.26 of ITOP at 0.5 V
 (0.24 / 0.55 / 0.99 uA at ss_cold / tt / ff_hot, close to the unit currents of design review finding DR-10),
 about 0.43 at 0.8 V and 0.60 to 0.65 at 1.1 V (up to 17.8 uA), where a unit used to carry about 0.31 at every
-input. The shifter is sized elsewhere, so this is reported rather than changed.
+input. The shifter is sized elsewhere, so this is reported rather than changed. The shifter's loads are
+starved by a quarter of that device (1.5/1) and its boost is fed by two (12/1). In the integrated circuit the
+shifter meets phi_lowest_input at every corner and counter_rate with the schematic front (README, results).
 
 ### 4.4 Integrated circuit
 
 After the linearity, level-shifter and drawn-front branches were merged, the bleed was split into two 0.42/9
 segments (the note on the bleed at the kit's longest length), and the shifter's input pair and its dummies
 load the ring at 2.5/0.15. The vco bench on that circuit (`signoff sim signoff/filca.toml vco --corner
-tt,ss_cold,ff_hot -j 2`, integration branch at the bleed split, schematic) gave the figures below.
+tt,ss_cold,ff_hot -j 2`, commit 6c79fc5, schematic) gave the figures below.
 
 | Corner | f at 0.5 / 1.1 V / VDD (MHz) | HD2 (dBc) | HD3 (dBc) | SNDR estimate (dB) |
 |---|---|---|---|---|
