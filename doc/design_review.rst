@@ -170,7 +170,8 @@ The reviewer worked the cases below in numbers from those tables. No limit of th
        unit. The extra current comes from a boost that turns on only after the latch has flipped, fed
        from two mirror units rather than from VDD, and the Schmitt output moved to outb.
      - Row counter_rate (16 runs, -20 and 85 C, eight mismatch samples at ss_cold) and the project's
-       row phi_lowest_input (phi bench, 0.45 V in, every corner, eight mismatch samples).
+       row phi_lowest_input (phi bench, 0.45 V in, every corner, eight mismatch samples). counter_rate is met with the schematic front and unmet with the drawn one, and phi_lowest_input
+       is unmet at ff_hot in three samples, both listed in signoff/pending.
    * - DR-11
      - A ring of weak-inversion inverters needs about 43 times today's widths and several times the
        48 uA ceiling, over the supply-current row.

@@ -60,7 +60,7 @@ holds it simulated its extracted netlist, marked (x). Every other block is simul
 | HD2 / HD3, 0.65 to 0.95 V (unjudged) | -50 / -56 dBc (plan) | -67.42 / -59.29 dBc | -61.76 / -55.43 dBc | -62.24 / -64.22 dBc | HD3 unmet at ss_cold |
 | SNDR from the static V-to-f curve (estimate, unjudged) | 46 dB (row, model) | 58.67 dB | 54.52 dB | 60.10 dB | estimate |
 | counter_rate (120 MHz, 1.5 V, -20 and 85 C, 8 samples) (x) | 0 decode errors | | 21 to 22 per run, tau 3.58 to 3.77 ns | | unmet, pending |
-| phi_lowest_input (0.45 V in, 8 samples, own row) (x) | 0 edges | 0 | 0 | 0 | met |
+| phi_lowest_input (0.45 V in, 8 samples, own row) (x) | 0 edges | 0 | 0 | 2 in samples 1, 7 and 8 | unmet at ff_hot, pending |
 | startup (worst of eight seeded states at each input) (x) | at most 8 periods | 0.656 | 0.676 | 0.729 | met |
 | power_up (P = N and VDD ramp, own row) (x) | at most 8 periods | 0.119 | 0.675 | 0.080 | met |
 | wave_decay (three and five waves, own row) (x) | at most 8 periods | 0.977 | 1.035 | 0.924 | met |

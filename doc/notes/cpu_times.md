@@ -1,28 +1,37 @@
 # Bench run times
 
-The times below are the wall times of single runs in the CI run of commit c23c167 (`bash .ci/run` on a clean
-clone, 8 cores), taken from the first and last file times of each run folder. Eight runs shared the eight
-cores, one ngspice thread each, so they are close to CPU times but include contention. The whole-circuit decks
-cap the step at 0.2 ns.
+The whole CI was run twice on a clean clone of main with shared/ beside it and an empty HOME, on an otherwise
+idle 8-core machine, under `/usr/bin/time -v bash .ci/run`. The figures are given below.
 
-| Bench | Corner | Time per run |
+| Run | Wall time | User + system CPU | Result |
+|---|---|---|---|
+| commit eb46204 | 27.6 min | 11159 + 92 s = 187.5 CPU-minutes | exit 0, counter_front PASS, filca OPEN |
+| commit 7df2f19, the PHI row at every corner | 28.5 min | 11711 + 93 s = 196.7 CPU-minutes | exit 2, counter_front PASS, filca FAIL on phi_lowest_input at ff_hot, since listed in signoff/pending |
+
+The wall time meets the plan's aim of 30 minutes on 8 cores. The summed CPU time misses the plan's 180
+CPU-minutes, which a two-core machine would need to finish inside CI's 120 minutes, and stands in
+signoff/pending.
+
+The split by bench comes from the first and last file times of each run folder of the second run. Eight
+or more runs shared the eight cores, so each single-thread run's time is close to its CPU time. The
+start-up bench runs three cases at a time inside one folder, so its CPU time is about three times its
+folder time less the idle tail of each corner, and its share is the rest of the total.
+
+| Bench | Runs | Summed folder time |
 |---|---|---|
-| ramp (whole circuit, 10.7 us) | tt | 39.4 min |
-| ramp | ss_cold | 32.5 min |
-| ramp | ff_hot | 41.9 min |
-| current (whole circuit, 2.1 us) | tt | 7.6 min |
-| vco (13 inputs) | tt / ss_cold / ff_hot | 3.0 / 2.1 / 3.1 min |
-| counter_rate (136 edges at 120 MHz) | ss_cold, per mismatch sample | 12.4 to 16.8 min (17.7 min at 200 MHz) |
-| startup (16 cases) | tt / ss_cold / ff_hot | tt and ff_hot about 10 min each, ss_cold over 20 min, three cases at a time (1) |
-| counter (264 edges, 50 ps steps) | tt / ss_cold / ff_hot | 6.3 / 7.3 / 6.2 min (1) |
-| sampler | tt / ss_cold / ff_hot | 0.6 / 0.7 / 0.6 min (1) |
+| ramp (whole circuit, 10.7 us, drawn front) | 3 | 69.1 min |
+| startup (26 cases per corner, three at a time) | 3 | 41.5 min |
+| counter_rate (four seeded windows per run) | 18 | 21.4 min |
+| vco (reltol 1e-4, counted in ring periods) | 3 | 17.3 min |
+| phi (1.5 us, eight samples per corner) | 24 | 13.1 min |
+| counter (264 edges, 50 ps steps, drawn front) | 3 | 12.3 min |
+| counter_front fault front_clk7_slow | 5 | 9.0 min |
+| counter_front bench | 3 | 5.4 min |
+| current | 1 | 3.2 min |
+| sampler | 3 | 1.7 min |
 
-The ramp at ff_hot misses the plan's 30-minute bound by 12 minutes, and the whole CI run has not been timed to its end (it was stopped after an hour), against the plan's aim of
-30 minutes. Both stand in signoff/pending. The 0.2 ns cap is what the counter's flip-flops
-need to be simulated correctly (see the note on the whole-circuit transient), so the time has to come from
-elsewhere, for instance fewer devices in the samplers, which make up almost half of the circuit.
-
-(1) From `signoff sim` runs of the same netlists after that CI run, the start-up bench in its final form.
-
-counter_rate has since been cut to four seeded windows per run, 46.7 s of CPU per run and about 12.4
-CPU-minutes for its 16 binding runs (see the note on counter_rate in seeded windows).
+counter_rate fell from about 48 to 21 minutes with the seeded windows. The ramp rose from 7 to 9 minutes
+per corner (clean-clone CI of commit 09dc443) to about 23, with the drawn front's 650 extracted capacitors
+in the circuit and more runs sharing the cores. The vco bench's tighter reltol, which its repeatability
+needs, costs about 5 minutes per corner. The ramp and the start-up bench are where the next cut has to come
+from.
