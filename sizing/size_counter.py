@@ -29,6 +29,12 @@ LONGEST_BRANCH  = 6
 BRANCH_DEVICES  = {1: 1, 2: 2, 3: 3, 4: 4, 5: 5, 6: 6, 7: 6}
 FLOATING_NODES  = 6
 
+# The drawn front carries 3 to 13 fF of wiring on every flip-flop node and clk
+# branch, which the tables leave out. Doubling the flip-flops, the steering
+# chain and the pulse driver took the extracted front's slowest bit from
+# 2.38 to 1.56 ns at ss_cold, and tripling them gained 0.1 ns more.
+WIRE_SCALE      = 2
+
 
 def load(corner):
     path = TABLES / f"logic_{corner}.csv"
@@ -60,7 +66,7 @@ def plan():
     tffs = {f: sorted(pick(slow, kind="tff", flavor=f), key=lambda r: float(r["width_um"])) for f in PREFERENCE}
     flavor = next(f for f in PREFERENCE if worst(tffs[f][0]) <= TFF_BUDGET_PS * TFF_MARGIN)
     cell = next(row for row in tffs[flavor] if worst(row) <= TFF_BUDGET_PS * TFF_MARGIN)
-    scale = float(cell["width_um"]) / MIN_WIDTH
+    scale = float(cell["width_um"]) / MIN_WIDTH * WIRE_SCALE
     ratio = float(cell["ratio"])
 
     # pmos ratio: smallest with rise within the skew limit of fall
@@ -83,6 +89,7 @@ def plan():
     for branch, count in BRANCH_DEVICES.items():
         options = range(0, LONGEST_BRANCH - count + 1)
         extra[branch] = min(options, key=lambda e: abs(chain(slow, chain_flavor, chain_width, count + e) - longest))
+    chain_width *= WIRE_SCALE
 
     # keeper must hold a floating clock node against every off device on it
     keeper = float(pick(slow, kind="keeper", flavor=flavor)[0]["current_na"])
@@ -105,13 +112,13 @@ def flip_flop(p):
     nfet, pfet = MODELS[p["flavor"]]
     wn = round(MIN_WIDTH * p["scale"], 2)
     wp = round(wn * p["ratio"], 2)
-    wg = MIN_WIDTH
+    wg = MIN_WIDTH * WIRE_SCALE
     out = {
         "xclkn_n": device(nfet, wg),
         "xclkn_p": device(pfet, wg * p["ratio"]),
         "xclkp_n": device(nfet, wg),
         "xclkp_p": device(pfet, wg * p["ratio"]),
-        "xkeeper": device(pfet, wg, KEEPER_LENGTH),
+        "xkeeper": device(pfet, MIN_WIDTH, KEEPER_LENGTH),
     }
     for latch in ("master", "slave"):
         for gate in ("in", "hold"):
@@ -130,14 +137,16 @@ def front(p):
     nfet, pfet = MODELS[p["flavor"]]
     steer = MODELS[p["chain_flavor"]][0]
     ratio = p["ratio"]
-    buffer_width = round((MIN_WIDTH * DRIVER_WIDTH) ** 0.5, 2)
+    driver_width = DRIVER_WIDTH * WIRE_SCALE
+    # whole minimum widths keep the drawn fingers on the grid
+    buffer_width = round((MIN_WIDTH * driver_width) ** 0.5 / MIN_WIDTH) * MIN_WIDTH
     out = {
         "xphib_n":  device(nfet, buffer_width),
         "xphib_p":  device(pfet, buffer_width * ratio),
-        "xpulse_n": device(nfet, DRIVER_WIDTH),
-        "xpulse_p": device(pfet, DRIVER_WIDTH * ratio),
-        "xclk0_n":  device(nfet, MIN_WIDTH),
-        "xclk0_p":  device(pfet, MIN_WIDTH * ratio),
+        "xpulse_n": device(nfet, driver_width),
+        "xpulse_p": device(pfet, driver_width * ratio),
+        "xclk0_n":  device(nfet, MIN_WIDTH * WIRE_SCALE),
+        "xclk0_p":  device(pfet, MIN_WIDTH * WIRE_SCALE * ratio),
     }
     for stage in range(6):
         out[f"xsteer{stage}_hit"] = device(steer, p["chain_width"])
