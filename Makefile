@@ -82,15 +82,19 @@ pending:
 # Each block's shortest bench at the crossings of process, supply, temperature
 # and passives that the specification's ranges allow. Results are recorded in
 # the crossings note.
-CROSSINGS        := ss_cold_rc_nom ff_hot_low_vdd ss_cold_rc_low ff_hot_rc_high
-CROSSING_BENCHES := vco sampler counter startup
+# The start-up bench runs two cases at once of its own, so it follows the decks
+# in a call of its own to keep a shared machine to two simulations at a time.
+CROSSINGS      := ss_cold_rc_nom ff_hot_low_vdd ss_cold_rc_low ff_hot_rc_high
+CROSSING_DECKS := vco sampler counter
 
-crossings: setup cosim
+crossings: setup cosim layout
 	@mkdir -p $(BUILD)/crossings
 	@for corner in $(CROSSINGS); do \
 	    echo "=== crossing $$corner"; \
-	    signoff sim benches/sweeps.toml $(CROSSING_BENCHES) --corner $$corner \
+	    signoff sim benches/sweeps.toml $(CROSSING_DECKS) --corner $$corner -j 2 \
 	        --out $(BUILD)/crossings/$$corner 2>&1 | tee $(BUILD)/crossings/$$corner.log; \
+	    FILCA_STARTUP_JOBS=2 signoff sim benches/sweeps.toml startup --corner $$corner -j 1 \
+	        --out $(BUILD)/crossings/$${corner}_startup 2>&1 | tee $(BUILD)/crossings/$${corner}_startup.log; \
 	done
 
 sampler-offset: setup
