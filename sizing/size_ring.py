@@ -31,6 +31,9 @@ FEED_UNITS = 2
 INPUT_W, INPUT_L = 2.5, 0.15            # dummies match it
 LOAD_W, LOAD_L = 0.42, 0.35             # narrow, light gate on the other side
 BOOST_W, BOOST_L = 0.84, 0.15
+SCHMITT_PW, SCHMITT_NW = 0.84, 0.42     # half the old Schmitt, on outb
+FEEDBACK_PW, FEEDBACK_PL = 0.42, 0.15
+FEEDBACK_NW, FEEDBACK_NL = 0.42, 0.3
 SENSE_PW = 1.68                         # wide p and long n put the sensor threshold
 SENSE_NW, SENSE_NL = 0.42, 0.5          # above VDD less a boost device's threshold
 NAND_PW, NAND_NW = 0.42, 0.84           # set-reset latch, n doubled for the stack
@@ -79,10 +82,14 @@ def sizes():
         "xboosta2": dict(boost),
         "xboostb1": dict(boost),
         "xboostb2": dict(boost),
+        "xoutp1":   {"w": SCHMITT_PW, "l": 0.15, "model": PFET},
+        "xoutp2":   {"w": SCHMITT_PW, "l": 0.15, "model": PFET},
+        "xfbp":     {"w": FEEDBACK_PW, "l": FEEDBACK_PL, "model": PFET},
+        "xoutn1":   {"w": SCHMITT_NW, "l": 0.15, "model": NFET},
+        "xoutn2":   {"w": SCHMITT_NW, "l": 0.15, "model": NFET},
+        "xfbn":     {"w": FEEDBACK_NW, "l": FEEDBACK_NL, "model": NFET},
         "xsenseap": {"w": SENSE_PW, "l": 0.15, "model": PFET},
         "xsensean": {"w": SENSE_NW, "l": SENSE_NL, "model": NFET},
-        "xsensebp": {"w": SENSE_PW, "l": 0.15, "model": PFET},
-        "xsensebn": {"w": SENSE_NW, "l": SENSE_NL, "model": NFET},
         "xwonap1":  {"w": NAND_PW, "l": 0.15, "model": PFET},
         "xwonap2":  {"w": NAND_PW, "l": 0.15, "model": PFET},
         "xwonan1":  {"w": NAND_NW, "l": 0.15, "model": NFET},
