@@ -52,7 +52,7 @@ stands in signoff/pending.
      - high
      - tau measured at every PHI edge and judged against the window, sample
        instants placed just after PHI edges and end-stage events.
-     - counter_rate command bench: four seeded windows through the end-stage events (counts 64, 128, 192 and the wrap), tau at every PHI edge from the stage-0 crossing against a window from the sampler aperture to half a period less aperture and skew, codes sampled at the end-stage edges, and the toggling bit checked against the Gray sequence. With the schematic front it is met (0 errors, tau up to 2.52 ns). With the drawn front it is unmet (21 to 22 errors per run, tau up to 3.77 ns) and stands in signoff/pending. The planted fault front_clk7_slow (the clk7 branch's gate lengthened) is caught by the front's own row counter_front_sequence in signoff/counter_front.toml.
+     - counter_rate command bench: four seeded windows through the end-stage events (counts 64, 128, 192 and the wrap), tau at every PHI edge from the stage-0 crossing against a window from the sampler aperture to half a period less aperture and skew, codes sampled at the end-stage edges, and the toggling bit checked against the Gray sequence. With the drawn front of commit 7abc95c, its devices doubled for the extracted wiring, it is met (0 errors in 16 runs, tau up to 3.06 ns against a window of 3.22 to 3.41 ns, signoff sim of the row). The planted fault front_clk7_slow (the clk7 branch's gate lengthened) is caught by the front's own row counter_front_sequence in signoff/counter_front.toml.
    * - DR-5
      - The first code after reset takes the pre-release phase as reference
        and reads 384 LSB low.
@@ -168,10 +168,12 @@ The reviewer worked the cases below in numbers from those tables. No limit of th
      - critical
      - The loads are starved by a quarter of a mirror unit, so the lowest-rail contest stays below one
        unit. The extra current comes from a boost that turns on only after the latch has flipped, fed
-       from two mirror units rather than from VDD, and the Schmitt output moved to outb.
+       from two mirror units rather than from VDD, and the Schmitt output moved to outb. A set-reset
+       latch arms each boost only after the other side has risen (the note on the extra PHI edges at
+       ff_hot).
      - Row counter_rate (16 runs, -20 and 85 C, eight mismatch samples at ss_cold) and the project's
-       row phi_lowest_input (phi bench, 0.45 V in, every corner, eight mismatch samples). counter_rate is met with the schematic front and unmet with the drawn one, and phi_lowest_input
-       is unmet at ff_hot in three samples, both listed in signoff/pending.
+       row phi_lowest_input (phi bench, 0.45 V in, every corner, eight mismatch samples), both met on
+       the drawn front of commit 7abc95c (signoff sim of each row).
    * - DR-11
      - A ring of weak-inversion inverters needs about 43 times today's widths and several times the
        48 uA ceiling, over the supply-current row.

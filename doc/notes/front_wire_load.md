@@ -60,3 +60,6 @@ wiring to 196 to 210 fF (`signoff run signoff/counter_front.toml --only drc,lvs,
 and G7 over the ends of their branches cut the clk branches to 15.9 um, but G6 and G7 then exchanged their
 data across the steering strip, and G7 read 2.51 ns at ss_cold (`signoff sim signoff/counter_front.toml
 counter_front --corner ss_cold`).
+
+The front was later redrawn with its devices doubled, which the note on counter_rate with the drawn front
+records with its figures.

@@ -10,10 +10,12 @@ gets its extra current from a boost that turns on only once the latch has flippe
 pfet_01v8, one gated by the other latch output and one by a set-reset latch, fed from two mirror units on
 pbias. In either settled state one device of each boost is off, so the contest at the lowest rail is against
 the starve source alone, and the boost current falls with the ring current as the rest of the shifter does.
-An inverter on each side with a high threshold senses that side as risen, and a NAND latch records the side
-that rose last. The latch drives PHI through an inverter and releases each boost only once its own side has
-risen. It replaced a Schmitt trigger on outb, whose PHI could turn back at a slow crossing at ff_hot (see the
-note on the extra PHI edges at ff_hot). The figures in section 2 are those of the Schmitt output.
+A Schmitt trigger on outb drives PHI through an inverter. An inverter with a high threshold senses outa as
+risen, and a NAND latch records whether outa or PHI rose last. The boost of outb is armed once outa has risen
+and runs until PHI rises, and the boost of outa is armed once PHI has risen and runs until outa is sensed.
+Before the latch, each boost was gated by PHI or its complement, and PHI could turn back at a slow crossing at
+ff_hot (see the note on the extra PHI edges at ff_hot). The figures in section 2 are those of that earlier
+gating.
 
 The sizes are set in sizing/size_ring.py and listed below.
 
@@ -24,7 +26,9 @@ The sizes are set in sizing/size_ring.py and listed below.
 | xloada, xloadb | pfet_01v8_lvt | 0.42/0.35 | narrow, light gate on the other side |
 | xfeeda, xfeedb | pfet_01v8_lvt | 12/1 | two mirror units for the boost |
 | xboosta1/2, xboostb1/2 | pfet_01v8 | 0.84/0.15 | gated by the other output and by the latch |
-| xsenseap/bp, xsensean/bn | pfet_01v8, nfet_01v8 | 1.68/0.15, 0.42/0.5 | side sensors, threshold above VDD less a boost threshold |
+| xoutp1/2, xoutn1/2 | pfet_01v8, nfet_01v8 | 0.84/0.15, 0.42/0.15 | half the old Schmitt |
+| xfbp, xfbn | pfet_01v8, nfet_01v8 | 0.42/0.15, 0.42/0.3 | Schmitt feedback |
+| xsenseap, xsensean | pfet_01v8, nfet_01v8 | 1.68/0.15, 0.42/0.5 | outa sensor, threshold above VDD less a boost threshold |
 | xwonap1/2, xwonbp1/2 | pfet_01v8 | 0.42/0.15 | set-reset latch |
 | xwonan1/2, xwonbn1/2 | nfet_01v8 | 0.84/0.15 | set-reset latch, doubled for the stack |
 | xdrivep, xdriven | pfet_01v8, nfet_01v8 | 1.68/0.15, 0.84/0.15 | PHI driver, twice the old inverter |

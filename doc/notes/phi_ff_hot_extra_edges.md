@@ -42,53 +42,38 @@ VDD/2 by 0.7 V and the counter responds to it.
 
 ## 3. Fix
 
-PHI and the boosts now follow a set-reset latch instead of the Schmitt on outb. An inverter on each side
-(wide pfet, long nfet) senses that side as risen above VDD less a boost device's threshold. A DC sweep of that
-inverter alone, without mismatch, puts its threshold at 1.15, 0.96 and 0.72 V at ff_hot, tt and ss_cold
-(1.95, 1.8 and 1.5 V supply). A NAND latch records the side that rose last and drives PHI through the old output
-inverter, and each boost stays on until its own side has been sensed as risen. While both sides are low the
-latch holds, so PHI cannot move back and the other boost is not armed early. The shifter grows from 20 to 26
-devices. Its sizes are in sizing/size_ring.py.
+The boost of outb must not be armed before outa has really risen, and it must run until PHI has followed
+outb. A high-threshold inverter (wide pfet, long nfet) now senses outa as risen, and a NAND set-reset latch
+records whether outa or PHI rose last. The boost of outb is armed once outa has risen and runs until PHI rises,
+and the boost of outa is armed once PHI has risen and runs until outa is sensed. PHI is still driven by the
+Schmitt on outb. At the slow crossing above, outa stays at 0.94 V, below the sensor's threshold (1.15 V at
+ff_hot from a DC sweep of the inverter alone, without mismatch), so the boost of outb stays unarmed while PHI
+falls, and the boost of outa, already armed, helps the side that is winning. The shifter has 30 devices
+against 20 before. The sizes are in sizing/size_ring.py.
 
-The same bench with the new shifter (`signoff sim signoff/filca.toml phi --corner ff_hot,tt,ss_cold
---samples 8 -j 2`, extracted front, commit 6871474 plus this change) gives no error in any sample. The
-figures per corner are given below, against the old shifter from the runs above and from the same command at
-tt and ss_cold.
+Two earlier forms were tried and not kept.
 
-| Corner | Edge errors, old | Edge errors, new | Shifter delay, old | Shifter delay, new | Ring |
-|---|---|---|---|---|---|
-| ff_hot | 2, 0, 0, 0, 0, 0, 2, 2 | 0 in all eight | 10.9 to 15.1 ns | 10.9 to 13.9 ns | 6.76 to 7.33 MHz |
-| tt | 0 in all eight | 0 in all eight | 13.7 to 18.3 ns | 8.2 to 9.8 ns | 4.24 to 4.61 MHz |
-| ss_cold | 0 in all eight | 0 in all eight | 39.9 to 47.8 ns | 26.1 to 29.0 ns | 1.89 to 2.06 MHz |
+| Form | Runs | Result |
+|---|---|---|
+| PHI driven from a latch set by a sensor on each side (commit 1dc09d2) | phi, 8 samples at each corner, schematic and drawn front; counter_rate with both fronts | PHI edges met at every corner, but PHI fell about 0.57 ns later, because it now waited for outa to rise past the sensor. counter_rate on the drawn front of commit f898745 read 0 to 9 errors per run, tau 3.36 to 3.45 ns |
+| PHI from the Schmitt, boosts gated by the same two-sensor latch (working copy of commit bc36f25, not committed) | phi at ff_hot, 8 samples; counter_rate | PHI edges met, but sample 1 read 8 and 12 errors at -20 and 85 C, because the boost of outb stopped at its sensor's threshold (0.71 V at ss_cold), below the Schmitt's rising threshold (1.03 V), and the rest of the rise went unboosted |
 
-Eight other samples at ff_hot (`--seed 2`) also give no error, with the delay 11.1 to 12.9 ns. The delay
-falls at tt and ss_cold because the rising side keeps its boost until it has risen. The sampler bench at
-ff_hot (failures 0) and the counter bench at ss_cold (gray_errors 0, tau_max 2.38 ns) still pass, but
-they do not hold the shifter.
+The DC thresholds come from one ngspice sweep per corner of the inverter and the Schmitt alone (ss at 1.5 V
+and -20 C). The direct runs of the first form used commit 6871474 and the schematic front, and the rest used
+the drawn front of commit f898745.
 
-## 4. Cost at the counter rate
+## 4. Results
 
-The sensor on outa loads the latch, and PHI now waits for the sensor and the NAND latch. counter_rate on the
-schematic front at ss_cold, 120 MHz and two samples was run with each shifter (`signoff sim
-signoff/filca.toml counter_rate --schematic --samples 2 -j 2`, commit 6871474, with `--at fring_mhz=120` for
-the old shifter). Both give no decode error, but the new shifter takes about 0.55 ns of the window's margin,
-as the table below shows.
+The figures below come from commit 7abc95c with the drawn front, through `signoff sim signoff/filca.toml phi
+--corner ff_hot --samples 8 -j 3` and `--corner tt,ss_cold --samples 8 -j 4`, and `signoff sim
+signoff/filca.toml counter_rate --corner ss_cold -j 4` on the same circuit before it was committed.
 
-| Shifter | Temperature | tau | Shifter delay |
+| Corner | Edge errors (8 samples) | Shifter delay at 0.45 V in | Ring |
 |---|---|---|---|
-| old | -20 C | 2.29 to 2.33 ns | 1.49 to 1.50 ns |
-| new | -20 C | 2.90 ns | 1.66 to 1.71 ns |
-| old | 85 C | 2.33 to 2.38 ns | 1.55 to 1.56 ns |
-| new | 85 C | 2.90 to 2.92 ns | 1.70 to 1.74 ns |
+| ff_hot | 0 in every sample | 11.2 to 14.9 ns | 6.76 to 7.33 MHz |
+| tt | 0 in every sample | 14.6 to 17.8 ns | 4.24 to 4.61 MHz |
+| ss_cold | 0 in every sample | 40.8 to 49.5 ns | 1.89 to 2.06 MHz |
 
-The window is 3.22 to 3.41 ns, so about 0.3 ns is left on the schematic front. The drawn front already
-misses the row (see the note on counter_rate with the drawn front), and this shifter will widen that miss
-until the front is faster. At 200 MHz (the stretch row) the new shifter gives 72 decode errors at each
-temperature. That case was not rerun with the old shifter at this commit.
-
-## 5. Not run
-
-At ss_cold the clear holds stage 0 only 0.2 V apart, too little to pull either side down, so both sides are
-high, the latch rests with PHI low, and the first crossing after the release, which also leads low, moves
-nothing. The bench allows
-this, but the start-up bench, the ramp and the supply current have not been rerun with the new shifter.
+counter_rate reads no decode error in its 16 runs, with tau 2.80 to 3.06 ns against a window of 3.22 to
+3.41 ns and a shifter delay of 1.60 to 1.94 ns. The Schmitt alone, with the boosts gated by PHI, gave tau
+2.73 to 2.90 ns on the same front, so the latch costs about 0.15 ns of the window.
