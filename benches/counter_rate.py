@@ -194,7 +194,7 @@ def seed_lines(count, vdd):
     The master equals q, the state after a clock edge. Where the clock is high
     the master then follows its open input without moving q.
     """
-    gray = (count % 256) ^ ((count % 256) >> 1)
+    gray = tau.gray_code(count)
     return "\n".join(nodes.seed(bit, (gray >> bit) & 1, (gray >> bit) & 1, vdd) for bit in nodes.BITS)
 
 

@@ -79,9 +79,12 @@ def stage_resistance(capacitance, frequency):
     return 1.0 / (16 * frequency * np.log(2) * capacitance)
 
 
+def gray_code(count):
+    """8-bit Gray code of a count, modulo 256."""
+    count %= 256
+    return count ^ (count >> 1)
+
+
 def gray_bit(count):
     """Bit of the 8-bit Gray code that changes on the step to count, wrap included."""
-    def code(n):
-        n %= 256
-        return n ^ (n >> 1)
-    return (code(count - 1) ^ code(count)).bit_length() - 1
+    return (gray_code(count - 1) ^ gray_code(count)).bit_length() - 1

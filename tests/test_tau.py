@@ -87,3 +87,7 @@ def test_stage_resistance_matches_the_ring_delay(tmp_path):
                                        (192, 6), (256, 7), (257, 0)])
 def test_gray_bit_follows_the_sequence(count, bit):
     assert tau.gray_bit(count) == bit
+
+
+def test_gray_code_wraps_at_256():
+    assert [tau.gray_code(n) for n in (0, 1, 2, 3, 255, 256, 257)] == [0, 1, 3, 2, 128, 0, 1]
