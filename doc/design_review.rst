@@ -190,3 +190,57 @@ The reviewer worked the cases below in numbers from those tables. No limit of th
        about twenty (the sampler-offset note). counter_rate runs four seeded windows through the
        end-stage events instead of 136 edges from zero. Faults are aimed at the front's short bench.
      - The clean-clone CI time and the summed run times, recorded in the run-time note.
+
+4. Review of the boost latch and the doubled front
+==================================================
+
+Two changes that the plan does not describe were reviewed in the same way, by one reviewer with the
+specification, the plan and the circuit of commit 7abc95c: the level shifter's set-reset latch, which arms
+each boost (the note on the extra PHI edges at ff_hot), and the counter front's devices doubled for the drawn
+wiring (the note on counter_rate with the drawn front). The reviewer ran short benches and direct ngspice
+decks in a separate copy, and the figures below are from those runs unless the table says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 6 24 34
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-13
+     - The outa sensor trips below the level at which the boost device of outb turns off (1.18 against
+       1.59 V at ff_hot, 0.97 against 1.14 V at ss and 1.95 V, DC sweeps of each device alone). The boost of
+       outb therefore fires against the held-low outb for about 20 ns after arming, and pushes it to 0.16 to
+       0.21 V in steady running and 0.29 to 0.38 V at the first crossing (ff_hot), against a Schmitt rising
+       threshold of 1.08 to 1.30 V.
+     - medium
+     - No circuit change. The shifter's comments and notes no longer claim that the sensor sits above VDD
+       less a boost threshold, and give the margin.
+     - Row phi_lowest_input at every corner, met at commit 7abc95c, and the reviewer's phi runs at ss_cold
+       with VDD at 1.95 V, at -20 and 85 C, and at ff with 1.5 V, eight samples each, with no edge error.
+   * - DR-14
+     - With stage 0 held at P = N near VR and the ring stalled, the shifter runs as a relaxation oscillator:
+       110 PHI edges in 950 ns at tt, 1.8 V and VR = 0.45 V (59 at 1.5 V, 1 at ss_cold, none at ff_hot).
+       The shifter before the latch gave 74 and 46 edges and more at VR = 0.40 V. The counter then keeps
+       counting in a stall, so a watchdog that looks for a phase advance below 2 MHz would not fire.
+     - medium
+     - Not fixed. The latch narrows the stall's range but does not remove it.
+     - Later: the watchdog and its start-up case with the ring at P = N (the plan's section on the
+       watchdog) must count PHI edges in the stall. Listed in signoff/pending as shifter_stall_oscillation.
+   * - DR-15
+     - The phase buffer grew 1.5 times while its gate load doubled, so phib falls more slowly and the
+       equaliser that keeps a rising pulse off a clk line left low shuts later.
+     - low
+     - No circuit change.
+     - Row counter_rate (real PHI from the shifter, ss_cold, 16 runs), met with 0 errors at commit 7abc95c,
+       row counter_sequence at every corner in CI, and the reviewer's counter run at ff_hot (0 errors,
+       tau 0.36 to 0.70 ns).
+   * - DR-16
+     - PHI carries about 2.5 um more gate with its driver unchanged, which slows PHI's edges and
+       overshoots it by about 0.1 V at ff_hot.
+     - low
+     - No circuit change. The slower edge is part of tau.
+     - Row counter_rate as for DR-15. The supply current with both changes is 40.6 uA at tt (the
+       reviewer's current run) against the row's 100 uA.

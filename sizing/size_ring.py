@@ -35,7 +35,7 @@ SCHMITT_PW, SCHMITT_NW = 0.84, 0.42     # half the old Schmitt, on outb
 FEEDBACK_PW, FEEDBACK_PL = 0.42, 0.15
 FEEDBACK_NW, FEEDBACK_NL = 0.42, 0.3
 SENSE_PW = 1.68                         # wide p and long n put the sensor threshold
-SENSE_NW, SENSE_NL = 0.42, 0.5          # above VDD less a boost device's threshold
+SENSE_NW, SENSE_NL = 0.42, 0.5          # above a slow crossing's mid-rail level
 NAND_PW, NAND_NW = 0.42, 0.84           # set-reset latch, n doubled for the stack
 DRIVER_PW, DRIVER_NW = 1.68, 0.84       # twice the old output inverter
 

@@ -18,9 +18,9 @@ xloadb    outb   outa   tailb  vdd    sky130_fd_pr__pfet_01v8_lvt   w=0.42  l=0.
 
 * starved boost
 * Each rising side gets two more mirror units once the other side has fallen,
-* until the latch below records that it has risen. In either settled state one
-* device of each boost is off, so the contest at the lowest rail is against the
-* quarter unit alone. The feeds are on pbias, not vdd, because a boost from vdd
+* until the latch below records that it has risen. Once both sides have
+* settled one device of each boost is off, so the contest at the lowest rail is
+* against the quarter unit alone. The feeds are on pbias, not vdd, because a boost from vdd
 * glitched PHI at ff_hot.
 xfeeda    feeda  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt   w=12    l=1    ad=3.48   as=3.48   pd=24.58  ps=24.58  ; two mirror units
 xfeedb    feedb  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt   w=12    l=1    ad=3.48   as=3.48   pd=24.58  ps=24.58  ; two mirror units
@@ -30,9 +30,11 @@ xboostb1  boostb outa   feedb  vdd    sky130_fd_pr__pfet_01v8       w=0.84  l=0.
 xboostb2  outb   wonb   boostb vdd    sky130_fd_pr__pfet_01v8       w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   ; off once PHI has risen
 
 * outa sensor
-* Its threshold sits above VDD less a boost device's threshold (about 1.15 V
-* at ff_hot), so outa counts as risen only once the boost of outb can no
-* longer fire on it. PHI, through the Schmitt below, stands for outb.
+* Its threshold (1.18 V at ff_hot, 0.71 V at ss_cold) lies above the mid-rail
+* level of a slow crossing near VR, so such a crossing never arms the boost of
+* outb. The boost still pushes the held-low outb to about 0.2 V for a while
+* after arming, until outa nears VDD (design review DR-13). PHI, through the
+* Schmitt below, stands for outb.
 xsenseap  lowa   outa   vdd    vdd    sky130_fd_pr__pfet_01v8       w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   ; wide, raises the threshold
 xsensean  lowa   outa   vss    vss    sky130_fd_pr__nfet_01v8       w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; long, raises the threshold
 

@@ -8,8 +8,8 @@ starved by its own source on pbias, the ring's mirror bias. The pair must win th
 (0.45 V in), so the starve sources stay a fraction of a mirror unit (design review DR-10). The rising side
 gets its extra current from a boost that turns on only once the latch has flipped. Each boost is two series
 pfet_01v8, one gated by the other latch output and one by a set-reset latch, fed from two mirror units on
-pbias. In either settled state one device of each boost is off, so the contest at the lowest rail is against
-the starve source alone, and the boost current falls with the ring current as the rest of the shifter does.
+pbias. Once both sides have settled one device of each boost is off, so the contest at the lowest rail is
+against the starve source alone, and the boost current falls with the ring current as the rest of the shifter does.
 A Schmitt trigger on outb drives PHI through an inverter. An inverter with a high threshold senses outa as
 risen, and a NAND latch records whether outa or PHI rose last. The boost of outb is armed once outa has risen
 and runs until PHI rises, and the boost of outa is armed once PHI has risen and runs until outa is sensed.
@@ -28,7 +28,7 @@ The sizes are set in sizing/size_ring.py and listed below.
 | xboosta1/2, xboostb1/2 | pfet_01v8 | 0.84/0.15 | gated by the other output and by the latch |
 | xoutp1/2, xoutn1/2 | pfet_01v8, nfet_01v8 | 0.84/0.15, 0.42/0.15 | half the old Schmitt |
 | xfbp, xfbn | pfet_01v8, nfet_01v8 | 0.42/0.15, 0.42/0.3 | Schmitt feedback |
-| xsenseap, xsensean | pfet_01v8, nfet_01v8 | 1.68/0.15, 0.42/0.5 | outa sensor, threshold above VDD less a boost threshold |
+| xsenseap, xsensean | pfet_01v8, nfet_01v8 | 1.68/0.15, 0.42/0.5 | outa sensor, threshold above a slow crossing's mid-rail level |
 | xwonap1/2, xwonbp1/2 | pfet_01v8 | 0.42/0.15 | set-reset latch |
 | xwonan1/2, xwonbn1/2 | nfet_01v8 | 0.84/0.15 | set-reset latch, doubled for the stack |
 | xdrivep, xdriven | pfet_01v8, nfet_01v8 | 1.68/0.15, 0.84/0.15 | PHI driver, twice the old inverter |

@@ -48,7 +48,10 @@ records whether outa or PHI rose last. The boost of outb is armed once outa has 
 and the boost of outa is armed once PHI has risen and runs until outa is sensed. PHI is still driven by the
 Schmitt on outb. At the slow crossing above, outa stays at 0.94 V, below the sensor's threshold (1.15 V at
 ff_hot from a DC sweep of the inverter alone, without mismatch), so the boost of outb stays unarmed while PHI
-falls, and the boost of outa, already armed, helps the side that is winning. The shifter has 30 devices
+falls, and the boost of outa, already armed, helps the side that is winning. The sensor does trip below the
+level at which the boost device turns off, so in steady running the boost of outb still pushes the held-low
+outb up to about 0.2 V for some 20 ns after arming, far below the Schmitt's rising threshold (design review
+DR-13). The shifter has 30 devices
 against 20 before. The sizes are in sizing/size_ring.py.
 
 Two earlier forms were tried and not kept.
