@@ -19,8 +19,8 @@ netlist, marked (x) below. Every other block is simulated from its schematic.
 
 ## 2. Runs
 
-Every figure in this note comes from `make crossings` on the circuit of commit 6871474, run in one pass on a
-machine that another engineer's ngspice runs were sharing (load 2 to 6 on 8 cores). For each crossing C the
+Every figure in this note comes from `make crossings` on the circuit of commit 7abc95c (the doubled counter
+front and the level shifter's boost latch), run in one pass while two other ngspice runs shared the 8 cores. For each crossing C the
 target runs the two commands below, with the results in build/crossings.
 
     signoff sim benches/sweeps.toml vco sampler counter --corner C -j 2
@@ -29,20 +29,19 @@ target runs the two commands below, with the results in build/crossings.
 The start-up bench runs two cases at once of its own, so it gets a call of its own to keep the machine to two
 simulations at a time. The reference at the locked ss_cold corner comes from `signoff sim signoff/filca.toml
 vco --corner ss_cold -j 1` on the same circuit, and it repeats the figures of the README's results
-(section 3) exactly.
+(section 3) exactly on the circuit of commit 6871474. The first pass of the target on that circuit gave figures
+within 0.4 dB and 0.02 MHz of those below, except for the counter, whose devices were doubled since.
 
 Run times, from the file times of each run folder, are given below in minutes. No bench came near 40 minutes.
 
 | Bench | ss_cold_rc_nom | ff_hot_low_vdd | ss_cold_rc_low | ff_hot_rc_high |
 |---|---|---|---|---|
-| vco | 4.5 | 4.2 | 4.8 | 4.4 |
-| sampler | 0.2 | 0.2 | 0.2 | 0.2 |
-| counter (x) | 1.5 | 1.5 | 1.6 | 1.6 |
-| startup, 24 cases (x) | 10.7 | 6.4 | 13.3 | 6.9 |
-| crossing in all | 15.3 | 10.6 | 18.1 | 11.3 |
+| vco, sampler and counter (x), two at a time | 6 | 6 | 7 | 5 |
+| startup, 24 cases (x) | 12 | 7 | 12 | 7 |
+| crossing in all | 18 | 13 | 19 | 12 |
 
-The whole target took 55 minutes. With -j 2 the sampler and counter benches run beside the vco bench, so a
-crossing's deck time is that of the vco bench.
+The whole target took 62 minutes. With -j 2 the sampler and counter benches run beside the vco bench, so a
+crossing's first call takes about as long as the vco bench.
 
 ## 3. Results
 
@@ -51,13 +50,13 @@ signoff/filca.toml that judge them at the locked corners.
 
 | Row | Limit | ss_cold_rc_nom | ff_hot_low_vdd | ss_cold_rc_low | ff_hot_rc_high | Status |
 |---|---|---|---|---|---|---|
-| vco_min_input (0.5 V) | 2 to 12 MHz | 3.560 MHz | 10.19 MHz | 3.571 MHz | 10.52 MHz | met |
-| vco_max_input (1.1 V) | 50 to 120 MHz | 61.73 MHz | 61.09 MHz | 63.67 MHz | 59.22 MHz | met |
+| vco_min_input (0.5 V) | 2 to 12 MHz | 3.559 MHz | 10.18 MHz | 3.569 MHz | 10.52 MHz | met |
+| vco_max_input (1.1 V) | 50 to 120 MHz | 61.73 MHz | 61.09 MHz | 63.68 MHz | 59.21 MHz | met |
 | sampler_decisions (own row) | 0 checks | 0 | 0 | 0 | 0 | met |
 | counter_sequence (own row) (x) | 0 edges | 0 | 0 | 0 | 0 | met |
-| startup (x) | at most 8 periods | 0.683 | 0.093 | 0.678 | 0.730 | met |
-| power_up (own row) (x) | at most 8 periods | 0.645 | 0.091 | 0.645 | 0.730 | met |
-| wave_decay (own row) (x) | at most 8 periods | 1.033 | 0.936 | 1.032 | 0.923 | met |
+| startup (x) | at most 8 periods | 0.687 | 0.100 | 0.690 | 0.086 | met |
+| power_up (own row) (x) | at most 8 periods | 0.685 | 0.097 | 0.152 | 0.086 | met |
+| wave_decay (own row) (x) | at most 8 periods | 1.042 | 0.940 | 1.040 | 0.928 | met |
 
 All 24 start-up cases settled at every crossing. The benches also print figures that no row judges, and those
 are given below. The budgets for HD2 and HD3 are the plan's, and the 46 dB is the specification's limit of the
@@ -66,22 +65,25 @@ sndr row, which will judge the behavioural model and not this static estimate.
 | Figure | Budget | ss_cold_rc_nom | ff_hot_low_vdd | ss_cold_rc_low | ff_hot_rc_high |
 |---|---|---|---|---|---|
 | f at VIN = VDD | under 128 MHz, above f at 1.1 V | 82.91 MHz | 86.07 MHz | 85.22 MHz | 105.45 MHz |
-| HD2, 0.65 to 0.95 V | at most -50 dBc | -50.73 dBc | -60.68 dBc | -45.43 dBc | -52.76 dBc |
-| HD3, 0.65 to 0.95 V | at most -56 dBc | -54.77 dBc | -62.85 dBc | -54.20 dBc | -66.13 dBc |
-| SNDR from the static V-to-f curve | 46 dB (sndr row) | 49.29 dB | 58.61 dB | 44.89 dB | 52.57 dB |
-| longest counter delay (x) | | 2.377 ns | 1.385 ns | 2.377 ns | 0.929 ns |
-| counter supply current, 120 MHz (x) | | 30.29 uA | 31.51 uA | 30.29 uA | 43.47 uA |
+| HD2, 0.65 to 0.95 V | at most -50 dBc | -50.53 dBc | -60.71 dBc | -45.30 dBc | -52.68 dBc |
+| HD3, 0.65 to 0.95 V | at most -56 dBc | -54.64 dBc | -62.91 dBc | -53.83 dBc | -66.95 dBc |
+| SNDR from the static V-to-f curve | 46 dB (sndr row) | 49.10 dB | 58.66 dB | 44.73 dB | 52.52 dB |
+| longest counter delay (x) | | 1.606 ns | 1.046 ns | 1.606 ns | 0.695 ns |
+| counter supply current, 120 MHz (x) | | 42.67 uA | 45.35 uA | 42.67 uA | 63.88 uA |
 | sampler decision delay | | 2279 ps | 1004 ps | 2275 ps | 656 ps |
 | sampler clock skew | | 0.15 ps | 0.28 ps | 0.15 ps | 0.21 ps |
 
 HD2 misses the plan's budget at ss_cold_rc_low, where the static SNDR estimate also falls below the sndr row's
-46 dB. HD3 misses its budget at both ss crossings, by 1.2 and 1.8 dB against 0.6 dB at ss_cold (-55.43 dBc). The counter's
+46 dB. HD3 misses its budget at both ss crossings, by 1.4 and 2.2 dB against 0.6 dB at ss_cold (-55.43 dBc). The counter's
 figures at the two ss crossings equal those at ss_cold, because the counter and its extracted front hold no
 device with a passive corner.
 
 ## 4. Linearity at ss with low passives
 
 ### 4.1 Cause
+
+The figures of this section come from the first pass of the target, on the circuit of commit 6871474, whose
+V-to-I and ring are those of commit 7abc95c.
 
 The V-to-f curve's quadratic follows the degeneration resistor's corner. The input device's square law makes
 ITOP expansive, and the ring's own compression is sized to cancel most of it, with the residual set at
