@@ -45,48 +45,48 @@ exactly one wavefront. A shorter pulse can leave the clear half done (see the re
 
 ## 3. Results
 
-The figures below come from the clean-clone CI run of commit 7df2f19 (`bash .ci/run`, 8 cores), except where
+The figures below come from the clean-clone CI run of commit 0d18025 (`bash .ci/run`, 8 cores), except where
 a note says otherwise. The counter front (steering network, G0, G1, G6 and G7) is drawn, and every bench that
 holds it simulated its extracted netlist, marked (x). Every other block is simulated from its schematic.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | coarse_errors (eight-sample ramp) (x) | 0 | 0 | 0 | 0 | met |
-| conversion_error (ramp, worst code) (x) | at most 2 LSB | 0.665 LSB | 0.660 LSB | 0.842 LSB | met |
-| supply_current (0.8 V) (x) | at most 100 uA | 35.21 uA | | | met |
-| vco_min_input (0.5 V) | 2 to 12 MHz | 7.41 MHz | 3.55 MHz | 10.69 MHz | met |
+| conversion_error (ramp, worst code) (x) | at most 2 LSB | 0.617 LSB | 0.563 LSB | 0.619 LSB | met |
+| supply_current (0.8 V) (x) | at most 100 uA | 40.61 uA | | | met |
+| vco_min_input (0.5 V) | 2 to 12 MHz | 7.41 MHz | 3.56 MHz | 10.69 MHz | met |
 | vco_max_input (1.1 V) | 50 to 120 MHz | 63.28 MHz | 60.05 MHz | 62.27 MHz | met |
-| f at VIN = VDD (unjudged) | under 128 MHz | 104.19 MHz | 80.83 MHz | 106.84 MHz | met |
-| HD2 / HD3, 0.65 to 0.95 V (unjudged) | -50 / -56 dBc (plan) | -67.42 / -59.29 dBc | -61.76 / -55.43 dBc | -62.24 / -64.22 dBc | HD3 unmet at ss_cold |
-| SNDR from the static V-to-f curve (estimate, unjudged) | 46 dB (row, model) | 58.67 dB | 54.52 dB | 60.10 dB | estimate |
-| counter_rate (120 MHz, 1.5 V, -20 and 85 C, 8 samples) (x) | 0 decode errors | | 21 to 22 per run, tau 3.58 to 3.77 ns | | unmet, pending |
-| phi_lowest_input (0.45 V in, 8 samples, own row) (x) | 0 edges | 0 | 0 | 2 in samples 1, 7 and 8 | unmet at ff_hot, pending |
-| startup (worst of eight seeded states at each input) (x) | at most 8 periods | 0.656 | 0.676 | 0.729 | met |
-| power_up (P = N and VDD ramp, own row) (x) | at most 8 periods | 0.119 | 0.675 | 0.080 | met |
-| wave_decay (three and five waves, own row) (x) | at most 8 periods | 0.977 | 1.035 | 0.924 | met |
+| f at VIN = VDD (unjudged) | under 128 MHz | 104.20 MHz | 80.83 MHz | 106.85 MHz | met |
+| HD2 / HD3, 0.65 to 0.95 V (unjudged) | -50 / -56 dBc (plan) | -67.37 / -59.86 dBc | -61.40 / -55.33 dBc | -62.76 / -64.23 dBc | HD3 unmet at ss_cold |
+| SNDR from the static V-to-f curve (estimate, unjudged) | 46 dB (row, model) | 59.15 dB | 54.37 dB | 60.41 dB | estimate |
+| counter_rate (120 MHz, 1.5 V, -20 and 85 C, 8 samples) (x) | 0 decode errors | | 0 in all 16 runs, tau 2.80 to 3.06 ns | | met |
+| phi_lowest_input (0.45 V in, 8 samples, own row) (x) | 0 edges | 0 | 0 | 0 | met |
+| startup (worst of eight seeded states at each input) (x) | at most 8 periods | 0.665 | 0.690 | 0.091 | met |
+| power_up (P = N and VDD ramp, own row) (x) | at most 8 periods | 0.666 | 0.688 | 0.088 | met |
+| wave_decay (three and five waves, own row) (x) | at most 8 periods | 0.985 | 1.039 | 0.927 | met |
 | counter_sequence (counter alone, own row) (x) | 0 | 0 | 0 | 0 | met |
-| longest counter delay (unjudged) (x) | | 1.233 ns | 2.377 ns | 0.929 ns | |
+| longest counter delay (unjudged) (x) | | 0.875 ns | 1.606 ns | 0.695 ns | |
 | sampler_decisions (own row) | 0 | 0 | 0 | 0 | met |
 | sampler_held_in_ramp (own row) (x) | 0 edges | 0 | 0 | 0 | met |
 | counter_front_sequence (front alone, own row, signoff/counter_front.toml) (x) | 0 | 0 | 0 | 0 | met |
 | sndr, model_agreement, decoder rows | | | | | not built, pending |
 
-With the schematic front the same circuit meets counter_rate, with 0 errors in all 16 runs and tau up to
-2.52 ns against a window of 3.22 to 3.41 ns (`signoff sim signoff/filca.toml counter_rate --corner ss_cold
---schematic` at commit 6c79fc5, whose circuit is that of commit 7df2f19). The drawn front
-adds about 1.2 ns to G0, G1, G6 and G7 at ss_cold, as the note on the slow drawn counter front records. HD2
-over eight mismatch samples at ss_cold runs from -76.72 to -47.85 dBc, and two samples miss the plan's
--50 dBc (frequency-plan note, section 4.4).
+counter_rate's window is 3.22 to 3.41 ns, and the shifter took 1.60 to 1.94 ns of it. The drawn front's
+devices are twice the size that the logic tables ask for, because of its wiring, as the note on counter_rate
+with the drawn front records. The level shifter's boosts are armed by a set-reset latch (the note on the extra
+PHI edges at ff_hot). HD2 over eight mismatch samples at ss_cold runs from -76.72 to -47.85 dBc, and two
+samples miss the plan's -50 dBc (frequency-plan note, section 4.4, on the circuit before the latch and the
+doubled front). The crossings note gives the four crossings of process, supply, temperature and passives.
 
 The drawn front's own configuration gives the figures below, from `signoff run signoff/counter_front.toml` in
 the same CI run (DRC, LVS and extraction passed, and both planted faults were caught).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| area | 907 um2 (37.5 x 24.2 um) | | |
-| wiring capacitance (extraction, commit 4a8d02e) | 189 fF | | |
-| longest front delay (G7), extracted front | 1.23 ns | 2.38 ns | 0.93 ns |
-| longest front delay, schematic front (`--schematic`) | 0.65 ns | 1.21 ns | 0.49 ns |
+| area | 1137 um2 (40.6 x 28.0 um) | | |
+| wiring capacitance (extraction, commit d8ea71c) | 214 fF | | |
+| longest front delay (G7), extracted front | 0.88 ns | 1.61 ns | 0.70 ns |
+| longest front delay, schematic front (`--schematic`, commit f898745) | 0.53 ns | 0.93 ns | 0.43 ns |
 
 The resolution is 11 bits per sample at 1 MS/s. signoff/pending lists every row that is unmet or not built,
 with its figure and reason.
