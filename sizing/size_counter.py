@@ -31,8 +31,9 @@ FLOATING_NODES  = 6
 
 # The drawn front carries 3 to 13 fF of wiring on every flip-flop node and clk
 # branch, which the tables leave out. Doubling the flip-flops, the steering
-# chain and the pulse driver took the extracted front's slowest bit from
-# 2.38 to 1.56 ns at ss_cold, and tripling them gained 0.1 ns more.
+# chain and the pulse driver in a copy of the extracted front took its slowest
+# bit from 2.38 to 1.56 ns at ss_cold (1.61 ns once redrawn), and tripling the
+# flip-flops gained 0.1 ns more.
 WIRE_SCALE      = 2
 
 
