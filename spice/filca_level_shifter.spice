@@ -20,8 +20,8 @@ xloadb    outb   outa   tailb  vdd    sky130_fd_pr__pfet_01v8_lvt   w=0.42  l=0.
 * Each rising side gets two more mirror units once the other side has fallen,
 * until the latch below records that it has risen. Once both sides have
 * settled one device of each boost is off, so the contest at the lowest rail is
-* against the quarter unit alone. The feeds are on pbias, not vdd, because a boost from vdd
-* glitched PHI at ff_hot.
+* against the quarter unit alone. The feeds are on pbias, not vdd, because a
+* boost from vdd glitched PHI at ff_hot.
 xfeeda    feeda  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt   w=12    l=1    ad=3.48   as=3.48   pd=24.58  ps=24.58  ; two mirror units
 xfeedb    feedb  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt   w=12    l=1    ad=3.48   as=3.48   pd=24.58  ps=24.58  ; two mirror units
 xboosta1  boosta outb   feeda  vdd    sky130_fd_pr__pfet_01v8       w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   ; on once outb has fallen
@@ -42,8 +42,8 @@ xsensean  lowa   outa   vss    vss    sky130_fd_pr__nfet_01v8       w=0.42  l=0.
 * It records whether outa or PHI rose last. The boost of outb is armed once
 * outa has risen and runs until PHI follows outb, and the boost of outa is armed
 * once PHI has risen and runs until outa is sensed. While both sides sit near
-* mid-rail, at a slow crossing near VR at ff_hot, outa is not sensed, so the
-* boost of outb can never fire against a falling PHI.
+* mid-rail, at a slow crossing near VR at ff_hot, outa is not sensed, so that
+* crossing cannot arm the boost of outb.
 xwonap1   wona   lowa   vdd    vdd    sky130_fd_pr__pfet_01v8       w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xwonap2   wona   wonb   vdd    vdd    sky130_fd_pr__pfet_01v8       w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xwonan1   wona   lowa   stacka vss    sky130_fd_pr__nfet_01v8       w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   ; doubled for the stack
@@ -79,8 +79,8 @@ cw_boostb boostb vss 0.5f ; wire estimate
 cw_lowa   lowa   vss 0.5f ; wire estimate
 cw_stacka stacka vss 0.5f ; wire estimate
 cw_stackb stackb vss 0.5f ; wire estimate
-cw_wona   wona   vss 0.5f  ; wire estimate
-cw_wonb   wonb   vss 0.5f  ; wire estimate
+cw_wona   wona   vss 0.5f ; wire estimate
+cw_wonb   wonb   vss 0.5f ; wire estimate
 cw_ptop   ptop   vss 0.5f ; wire estimate
 cw_nbot   nbot   vss 0.5f ; wire estimate
 cw_phib   phib   vss 1f   ; wire estimate
