@@ -1,6 +1,6 @@
 # Bench run times
 
-The whole CI was run four times on a clean clone of main with shared/ beside it and an empty HOME, on an otherwise
+The whole CI was run five times on a clean clone of main with shared/ beside it and an empty HOME, on an otherwise
 idle 8-core machine, under `/usr/bin/time -v bash .ci/run`. The figures are given below.
 
 | Run | Wall time | User + system CPU | Result |
@@ -9,9 +9,10 @@ idle 8-core machine, under `/usr/bin/time -v bash .ci/run`. The figures are give
 | commit 7df2f19, the PHI row at every corner | 28.5 min | 11711 + 93 s = 196.7 CPU-minutes | exit 2, counter_front PASS, filca FAIL on phi_lowest_input at ff_hot, since listed in signoff/pending |
 | commit 0ccb8d7, that row listed | 23.5 min | 9372 + 81 s = 157.5 CPU-minutes | exit 0, counter_front PASS, filca OPEN |
 | commit 0d18025, doubled front and boost latch | 27.0 min | 11258 + 93 s = 189.2 CPU-minutes | exit 0, counter_front PASS, filca OPEN with counter_rate and phi_lowest_input met |
+| commit afb61c8, comments only changed since | 28.1 min | 11558 + 95 s = 194.2 CPU-minutes | exit 0, same verdicts and figures |
 
 The wall time meets the plan's aim of 30 minutes on 8 cores. The summed CPU time of the same benches moved
-by 39 CPU-minutes between runs, and three of the four runs miss the plan's 180 CPU-minutes, which a two-core machine would need to finish inside CI's 120 minutes, and stands in
+by 39 CPU-minutes between runs, and four of the five runs miss the plan's 180 CPU-minutes, which a two-core machine would need to finish inside CI's 120 minutes, and stands in
 signoff/pending.
 
 The split by bench comes from the first and last file times of each run folder of the second run. Eight
