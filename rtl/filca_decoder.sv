@@ -6,7 +6,8 @@ module filca_decoder (
   input  logic        rst_n,
   input  logic [7:0]  phase_bits,
   input  logic [7:0]  gray,
-  output logic [10:0] dout
+  output logic [10:0] dout,
+  output logic        restart
 );
 
   // Fine state
@@ -45,25 +46,55 @@ module filca_decoder (
 
   // Reset release
   // Released through two flip-flops on the falling edge, and the output is
-  // held at zero until two phases after the release are registered.
+  // held at zero until two phases after the release are registered. A
+  // watchdog restart goes through the same sequence.
   logic [1:0]  release_sync;
   logic [1:0]  registered;
   logic [10:0] last_phase;
+  logic        slow_sample;
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) release_sync <= 2'b00;
     else        release_sync <= {release_sync[0], 1'b1};
   end
 
+  // Stall watchdog
+  // A running ring advances at least 32 LSB per sample (2 MHz). An advance
+  // within STALL_LSB of zero, either way, in two codes in a row
+  // means the ring has stopped, so restart clears the ring and resets the
+  // counter for one sample period. RST_N holds the watchdog off.
+  localparam logic [10:0] STALL_LSB = 11'd8;
+
+  logic [10:0] advance;
+  logic        stalled;
+
+  assign advance = phase - last_phase;
+  assign stalled = (advance <= STALL_LSB) || (advance >= 11'(-STALL_LSB));
+
   always_ff @(negedge clk or negedge release_sync[1]) begin
     if (!release_sync[1]) begin
-      registered <= 2'd0;
-      last_phase <= '0;
-      dout       <= '0;
+      registered  <= 2'd0;
+      last_phase  <= '0;
+      dout        <= '0;
+      slow_sample <= 1'b0;
+      restart     <= 1'b0;
+    end else if (restart) begin
+      registered  <= 2'd0;
+      dout        <= '0;
+      slow_sample <= 1'b0;
+      restart     <= 1'b0;
     end else begin
       last_phase <= phase;
       if (registered != 2'd2) registered <= registered + 2'd1;
-      dout <= (registered == 2'd0) ? 11'd0 : 11'(phase - last_phase);
+      dout <= (registered == 2'd0) ? 11'd0 : advance;
+      if (registered != 2'd0) begin
+        slow_sample <= stalled;
+        if (stalled && slow_sample) begin
+          restart    <= 1'b1;
+          registered <= 2'd0;
+          dout       <= '0;
+        end
+      end
     end
   end
 

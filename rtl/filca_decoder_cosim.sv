@@ -5,7 +5,7 @@
 // in another.
 module filca_decoder_cosim (
   input  logic [17:0] pins_in,
-  output logic [10:0] pins_out
+  output logic [11:0] pins_out
 );
 
   filca_decoder decoder (
@@ -13,7 +13,8 @@ module filca_decoder_cosim (
     .rst_n      (pins_in[1]),
     .phase_bits (pins_in[9:2]),
     .gray       (pins_in[17:10]),
-    .dout       (pins_out)
+    .dout       (pins_out[10:0]),
+    .restart    (pins_out[11])
   );
 
 endmodule

@@ -109,6 +109,14 @@ def sizes():
             "xp": {"w": 0.84, "l": 0.15, "model": PFET},
             "xn": {"w": 0.42, "l": 0.15, "model": NFET},
         },
+        "filca_reset_gate": {
+            "xip":  {"w": 0.84, "l": 0.15, "model": PFET},
+            "xin":  {"w": 0.42, "l": 0.15, "model": NFET},
+            "xnp1": {"w": 4 * 0.42, "l": 0.15, "model": PFET},
+            "xnp2": {"w": 4 * 0.42, "l": 0.15, "model": PFET},
+            "xnn1": {"w": 0.42, "l": 0.15, "model": NFET},
+            "xnn2": {"w": 0.42, "l": 0.15, "model": NFET},
+        },
     }
 
 
