@@ -10,8 +10,11 @@ CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL       := rtl/filca_decoder.sv rtl/filca_decoder_cosim.sv
 FRONT     := $(BUILD)/layout/filca_counter_front.gds
 KLAYOUT   ?= klayout
+VERILATOR ?= verilator
+MODEL_SV  := model/filca_model.sv
+VL_FLAGS  := --binary --timing --no-sched-zero-delay --timescale 1ns/1ps -j 2
 
-.PHONY: all setup cosim layout picture demo test pytest signoff pending tables crossings sampler-offset clean
+.PHONY: all setup cosim model decoder-bench layout picture demo test pytest signoff pending tables crossings sampler-offset clean
 
 all: cosim layout
 
@@ -35,6 +38,24 @@ $(COSIM)/filca_decoder_cosim.so: $(RTL)
 	cd $(COSIM) && $(NGSPICE) $(VLNGGEN) -- -sv --top-module filca_decoder_cosim \
 	    filca_decoder_cosim.v filca_decoder.sv > vlnggen.log 2>&1 || (tail -30 vlnggen.log; exit 1)
 	test -f $@ || (tail -30 $(COSIM)/vlnggen.log; exit 1)
+
+# ----------------------------------------------------------------------------
+# Behavioural model and decoder bench
+# ----------------------------------------------------------------------------
+# Both instantiate the decoder RTL itself, so a change to it rebuilds them.
+model: $(BUILD)/model/filca_model
+
+$(BUILD)/model/filca_model: $(MODEL_SV) model/filca_model_top.sv rtl/filca_decoder.sv
+	rm -rf $(BUILD)/model && mkdir -p $(BUILD)/model
+	$(VERILATOR) $(VL_FLAGS) --top-module filca_model_top -Mdir $(BUILD)/model/obj -o ../filca_model \
+	    $^ > $(BUILD)/model/verilator.log 2>&1 || (tail -30 $(BUILD)/model/verilator.log; exit 1)
+
+decoder-bench: $(BUILD)/decoder_bench/decoder_bench
+
+$(BUILD)/decoder_bench/decoder_bench: $(MODEL_SV) benches/decoder_bench.sv rtl/filca_decoder.sv
+	rm -rf $(BUILD)/decoder_bench && mkdir -p $(BUILD)/decoder_bench
+	$(VERILATOR) $(VL_FLAGS) --top-module decoder_bench -Mdir $(BUILD)/decoder_bench/obj -o ../decoder_bench \
+	    $^ > $(BUILD)/decoder_bench/verilator.log 2>&1 || (tail -30 $(BUILD)/decoder_bench/verilator.log; exit 1)
 
 # ----------------------------------------------------------------------------
 # Counter front layout
