@@ -10,7 +10,8 @@ module filca_model (
   output logic [7:0] phase_bits,
   output logic [7:0] gray,
   output real        sampled_phase,
-  output int         bubbles
+  output int         bubbles,
+  output logic [7:0] in_flight
 );
 
   // --------------------------------------------------------------------------
@@ -235,12 +236,14 @@ module filca_model (
         toggle_bit.delete(i);
       end
     end
+    in_flight = '0;
+    foreach (toggle_bit[i]) in_flight[toggle_bit[i]] = 1'b1;
 
     // ideal phase bits, and stage crossings inside the aperture
     for (int k = 0; k < 8; k++) ideal_bits[k] = stage_bit(theta, k);
     sampled_bits = ideal_bits;
-    if (!held && !stalled) begin
-      f = frequency(vin(ts));
+    f = frequency(vin(ts));
+    if (!held && !stalled && f > 0.0) begin
       step_time = 1.0 / (FINE_STEPS * f);
 
       // the next stage-0 crossing, for a toggle that lands inside the aperture
@@ -250,7 +253,8 @@ module filca_model (
 
       for (n = int'($floor(theta)) - 8; n <= int'($floor(theta)) + 9; n++) begin
         crossing = ts + (real'(n) - theta) * step_time;
-        if (real'(n) > CLEAR_PHASE && crossing >= ts - 0.5 * aperture_phase && crossing <= ts + 0.5 * aperture_phase)
+        if (real'(n) > CLEAR_PHASE && crossing >= ts - 0.5 * aperture_phase
+            && crossing <= ts + 0.5 * aperture_phase)
           sampled_bits[((n % 8) + 8) % 8] = logic'(mix(bubble_state) & 1);
       end
     end
@@ -362,6 +366,7 @@ module filca_model (
     phase_bits = '0;
     gray = '0;
     bubbles = 0;
+    in_flight = '0;
     sampled_phase = CLEAR_PHASE;
   end
 

@@ -17,6 +17,7 @@ module filca_model_top;
   logic        restart;
   real         sampled_phase;
   int          bubbles;
+  logic [7:0]  in_flight;
 
   filca_model core (
     .clk           (clk),
@@ -25,7 +26,8 @@ module filca_model_top;
     .phase_bits    (phase_bits),
     .gray          (gray),
     .sampled_phase (sampled_phase),
-    .bubbles       (bubbles)
+    .bubbles       (bubbles),
+    .in_flight     (in_flight)
   );
 
   filca_decoder decoder (

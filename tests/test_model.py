@@ -1,15 +1,10 @@
 # ============================================================================
 # test_model.py             Behavioural model against known answers
 # ============================================================================
-import shutil
-
 import numpy as np
 import pytest
 
 from filca import model
-
-pytestmark = pytest.mark.skipif(shutil.which("verilator") is None and not model.BINARY.is_file(),
-                                reason="needs Verilator to build the model")
 
 FLAT_TAU = [1e-9] * 8
 SAMPLE = 1e-6
