@@ -120,3 +120,36 @@ def test_reset_output_is_read():
 def test_garbled_reset_output_fails(text):
     with pytest.raises(RuntimeError):
         reset.parse(text)
+
+
+def test_reset_test_fails_without_icarus_or_on_a_bad_compile(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(reset.shutil, "which", lambda tool: None)
+    with pytest.raises(RuntimeError, match="not installed"):
+        reset.main()
+    monkeypatch.undo()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    broken = tmp_path / "broken.sv"
+    broken.write_text("module broken (; endmodule\n")
+    monkeypatch.setattr(reset, "SOURCES", reset.SOURCES + [broken])
+    with pytest.raises(RuntimeError, match="iverilog failed"):
+        reset.main()
+
+
+def test_reset_test_runs_clean(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    reset.main()
+    assert "unknown_outputs = 0" in capsys.readouterr().out
+
+
+def test_reset_test_counts_an_output_left_out_of_reset(tmp_path, monkeypatch, capsys):
+    source = (ROOT / "rtl" / "filca_decoder.sv").read_text()
+    reset_branch = "      restart     <= 1'b0;\n    end else if (restart) begin"
+    assert reset_branch in source
+    faulty = tmp_path / "filca_decoder.sv"
+    faulty.write_text(source.replace(reset_branch, "    end else if (restart) begin"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(reset, "SOURCES", [reset.SOURCES[0], faulty])
+    reset.main()
+    unknown = int(capsys.readouterr().out.split("unknown_outputs = ")[1].split()[0])
+    assert unknown > 10
