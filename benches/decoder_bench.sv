@@ -59,7 +59,9 @@ module decoder_bench;
     clk = 1'b0;
     rst_n = 1'b0;
     if (!$value$plusargs("samples=%d", samples) || samples < 4) $fatal(1, "decoder_bench: no +samples=");
-    if (!$value$plusargs("release=%g", release_time)) $fatal(1, "decoder_bench: no +release=");
+    // Built with --no-sched-zero-delay, so every delay must be positive
+    if (!$value$plusargs("release=%g", release_time) || release_time <= 0.0)
+      $fatal(1, "decoder_bench: no +release= after time zero");
     foreach (pulse_low[i]) begin
       pulse_low[i] = NEVER;
       pulse_high[i] = NEVER;
@@ -68,6 +70,13 @@ module decoder_bench;
     void'($value$plusargs("release1=%g", pulse_high[0]));
     void'($value$plusargs("assert2=%g", pulse_low[1]));
     void'($value$plusargs("release2=%g", pulse_high[1]));
+    for (int i = 0; i < 2; i++) begin
+      if (pulse_low[i] < NEVER) begin
+        if (pulse_low[i] <= ((i == 0) ? release_time : pulse_high[i - 1])
+            || pulse_high[i] <= pulse_low[i] || pulse_high[i] >= NEVER)
+          $fatal(1, "decoder_bench: RST_N pulses out of order");
+      end
+    end
     stall_time = NEVER;
     void'($value$plusargs("stall_time=%g", stall_time));
     phi_toggling = $test$plusargs("phi_toggling");

@@ -167,6 +167,8 @@ def run(model, stimulus, samples, seed, workdir, release=0.4e-6, extra=None, bin
     samples = int(samples)
     if samples < 1:
         raise ValueError("samples must be at least one")
+    if not release > 0:
+        raise ValueError("RST_N must be released after time zero")
     build(binary)
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)

@@ -48,7 +48,9 @@ module filca_model_top;
     clk = 1'b0;
     rst_n = 1'b0;
     if (!$value$plusargs("samples=%d", samples) || samples < 1) $fatal(1, "filca_model_top: no +samples=");
-    if (!$value$plusargs("release=%g", release_time)) $fatal(1, "filca_model_top: no +release=");
+    // Built with --no-sched-zero-delay, so every delay must be positive
+    if (!$value$plusargs("release=%g", release_time) || release_time <= 0.0)
+      $fatal(1, "filca_model_top: no +release= after time zero");
     if (!$value$plusargs("out=%s", path)) $fatal(1, "filca_model_top: no +out=");
     out = $fopen(path, "w");
     if (out == 0) $fatal(1, "filca_model_top: cannot write %s", path);
