@@ -27,7 +27,7 @@ that state when both are released.
 ## 2. Noise estimates
 
 Both noise sources are estimates, as the specification requires of noise taken from .noise, and their seeds
-come from the run's seed.
+come from the run's seed. They are listed below.
 
 | Source | Parameter | Model |
 |---|---|---|
@@ -58,4 +58,5 @@ rising at 0.1 us + k us, RST_N released at +release=) and writes, after each fal
 ## 4. Run time
 
 The 16384-sample run on a -6 dBFS 2 kHz sine with a two-point table, jitter, noise and both apertures took
-0.70 s (filca/model.py, commit 4228d54, with the binary already built). `make model` takes about 6 s.
+0.4 to 0.7 s through filca/model.py with the binary already built, and `make model` took about 6 s (commit
+4228d54). Both were timed on a machine shared with other simulations (load about 3), not an idle one.
