@@ -46,8 +46,9 @@ module filca_decoder (
 
   // Reset release
   // Released through two flip-flops on the falling edge, and the output is
-  // held at zero until two phases after the release are registered. A
-  // watchdog restart goes through the same sequence.
+  // held at zero until two phases after the release are registered. After a
+  // watchdog restart the output is held the same way, without the two
+  // synchroniser edges.
   logic [1:0]  release_sync;
   logic [1:0]  registered;
   logic [10:0] last_phase;
