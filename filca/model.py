@@ -158,11 +158,12 @@ def build(binary=BINARY):
         raise ModelError("make model failed:\n" + done.stdout[-2000:] + done.stderr[-2000:])
 
 
-def run(model, stimulus, samples, seed, workdir, release=0.4e-6, extra=None, binary=BINARY):
+def run(model, stimulus, samples, seed, workdir, release=0.4e-6, extra=None, binary=BINARY, clock_gap=None):
     """Run the model and the decoder for a number of sample periods.
 
     CLK rises at 0.1 us + k us and RST_N rises at release, as in the ramp
     bench. extra adds parameters of the model's own (stall_time, stall_phi_rate).
+    clock_gap = (k, n) holds CLK low for n periods after its falling edge k.
     """
     samples = int(samples)
     if samples < 1:
@@ -180,6 +181,11 @@ def run(model, stimulus, samples, seed, workdir, release=0.4e-6, extra=None, bin
     output.unlink(missing_ok=True)
     command = [str(binary), "+verilator+quiet", f"+model={parameters}", f"+stimulus={drive}",
                f"+samples={samples}", f"+release={release:.9e}", f"+out={output}"]
+    if clock_gap is not None:
+        after, periods = (int(value) for value in clock_gap)
+        if after < 0 or periods < 1:
+            raise ValueError("a clock gap needs an edge and at least one period")
+        command += [f"+gap_after={after}", f"+gap_periods={periods}"]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0:
         raise ModelError(f"the model exited with {done.returncode}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")

@@ -42,6 +42,8 @@ module filca_model_top;
   int  samples;
   real release_time;
   int  out;
+  int  gap_after;
+  int  gap_periods;
 
   initial begin
     string path;
@@ -52,6 +54,9 @@ module filca_model_top;
     if (!$value$plusargs("release=%g", release_time) || release_time <= 0.0)
       $fatal(1, "filca_model_top: no +release= after time zero");
     if (!$value$plusargs("out=%s", path)) $fatal(1, "filca_model_top: no +out=");
+    // CLK interruption: held low for gap_periods after falling edge gap_after
+    if (!$value$plusargs("gap_after=%d", gap_after)) gap_after = -1;
+    if (!$value$plusargs("gap_periods=%d", gap_periods)) gap_periods = 0;
     out = $fopen(path, "w");
     if (out == 0) $fatal(1, "filca_model_top: cannot write %s", path);
     fork
@@ -61,11 +66,12 @@ module filca_model_top;
       end
       begin
         #(FIRST_RISE_NS);
-        forever begin
+        for (int period = 0; ; period++) begin
           clk = 1'b1;
           #(HALF_PERIOD_NS);
           clk = 1'b0;
           #(HALF_PERIOD_NS);
+          if (period == gap_after) #(2.0 * HALF_PERIOD_NS * gap_periods);
         end
       end
     join_none

@@ -87,6 +87,16 @@ def test_stall_stops_the_ring_and_the_watchdog_restarts_it(tmp_path):
 # ----------------------------------------------------------------------------
 # Files
 # ----------------------------------------------------------------------------
+def test_clock_gap_spans_the_gap_and_wraps(tmp_path):
+    # 34.2 MHz gives 547.2 LSB a sample; three missing periods make the
+    # first difference span 4 us, 2188.8 LSB, which wraps to 140 or 141
+    result = model.run(flat(34.2e6), model.Sine(0.8, 0.0, 1e3), 16, 1, tmp_path, clock_gap=(7, 3))
+    assert set(result.codes[3:8]) <= {547, 548}
+    assert result.codes[8] in (140, 141)
+    assert set(result.codes[9:]) <= {547, 548}
+    assert np.all(result.restart == 0)
+
+
 def test_garbled_output_fails(tmp_path):
     good = "sample 0 3.5 0 0\nsample 1 563.5 0 0\nend 2\n"
     path = tmp_path / "samples.txt"
