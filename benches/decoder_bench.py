@@ -62,9 +62,9 @@ def cases():
     runs = []
 
     # Range of frequencies
-    runs.append(("range_ramp", "range", corner(2 * MHZ, 127 * MHZ, TAU_FAST),
+    runs.append(("range_ramp", "range", corner(2 * MHZ, 126 * MHZ, TAU_FAST),
                  model.Pwl([0.0, 2000 * US], [0.0, 1.0]), 2000, {}, {}))
-    for f in (2.0, 3.7, 13.1, 41.9, 77.7, 119.9, 127.0):
+    for f in (2.0, 3.7, 13.1, 41.9, 77.7, 119.9, 126.0):
         runs.append((f"steady_{f:g}MHz", "range", steady(f * MHZ), still, 200, {}, {}))
 
     # Reset released in both CLK phases, and pulses in the run
@@ -91,14 +91,16 @@ def cases():
     runs.append(("stall_in_reset", "stall", steady(20 * MHZ), still, 40,
                  {"release": 12.9 * US, "stall_time": 3.0 * US}, {"stall_time": 3.0 * US}))
 
-    # Stall with PHI toggling (DR-14), fast as at tt and slow
-    for name, rate in (("phi_stall_tt", PHI_STALL_RATE), ("phi_stall_slow", 0.5 * MHZ)):
+    # Stall with PHI toggling: free-running as in DR-14 at tt, a pair of edges
+    # per sample as the samplers' kickback gives in a held ring, and slow
+    for name, rate in (("phi_stall_tt", PHI_STALL_RATE), ("phi_stall_kickback", 2.0 * MHZ),
+                       ("phi_stall_slow", 0.5 * MHZ)):
         runs.append((name, "phi_stall", steady(20 * MHZ), still, 40,
                      {"stall_time": 6.3 * US, "phi_toggling": None},
                      {"stall_time": 6.3 * US, "stall_phi_rate": rate}))
 
-    # Above 127.5 MHz an advance reads as a stall
-    runs.append(("overrange_127.8MHz", "overrange", steady(127.8 * MHZ), still, 60, {}, {}))
+    # Above 126.5 MHz two codes in a row read as a stall
+    runs.append(("overrange_127MHz", "overrange", steady(127.0 * MHZ), still, 60, {}, {}))
     return runs
 
 

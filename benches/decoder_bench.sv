@@ -8,7 +8,8 @@ module decoder_bench;
   localparam real FIRST_RISE_NS  = 100.0;
   localparam real HALF_PERIOD_NS = 500.0;
   localparam int  MODULUS        = 2048;
-  localparam int  STALL_LSB      = 8;
+  localparam int  NEAR_LSB       = 40;
+  localparam int  STALL_LSB      = 48;
   localparam int  SHOWN          = 20;
   localparam real NEVER          = 1.0e30;
 
@@ -140,20 +141,26 @@ module decoder_bench;
     return folded;
   endfunction
 
-  // Whether the decoder must, must not or may call a code stalled
-  function automatic expect_t stall_class(real advance, real tolerance);
-    real size;
-    size = wrapped(advance);
-    if (size < 0.0) size = -size;
-    if (size + tolerance <= STALL_LSB + 1) return YES;
-    if (size - tolerance >= STALL_LSB) return NO;
-    return EITHER;
-  endfunction
-
   function automatic expect_t both(expect_t a, expect_t b);
     if (a == NO || b == NO) return NO;
     if (a == YES && b == YES) return YES;
     return EITHER;
+  endfunction
+
+  // Whether a value must, must not or may be called within a bound of zero
+  function automatic expect_t near_zero(real value, real bound, real tolerance);
+    real size;
+    size = wrapped(value);
+    if (size < 0.0) size = -size;
+    if (size + tolerance <= bound) return YES;
+    if (size - tolerance > bound) return NO;
+    return EITHER;
+  endfunction
+
+  // Whether the decoder must, must not or may call two codes in a row stalled
+  function automatic expect_t stall_class(real advance, real advance_last, real tolerance, real tolerance_last);
+    return both(both(near_zero(advance, NEAR_LSB, tolerance), near_zero(advance_last, NEAR_LSB, tolerance_last)),
+                near_zero(wrapped(advance) + wrapped(advance_last), STALL_LSB, tolerance + tolerance_last));
   endfunction
 
   function automatic void check(bit ok, int k, string what);
@@ -168,17 +175,19 @@ module decoder_bench;
 
   initial begin
     real     phase_now, phase_last, error, tolerance, edge_time;
+    real     advance_last, tolerance_last;
     int      bubbles_last;
     int      restart_edge;
     bit      valid, valid_last;
-    expect_t stalled_now, stalled_last, expected;
+    expect_t expected;
     bit      stall_seen;
 
     phase_last = 0.0;
     bubbles_last = 0;
     restart_edge = -100;
     valid_last = 1'b0;
-    stalled_last = NO;
+    advance_last = 0.0;
+    tolerance_last = 0.0;
     stall_seen = 1'b0;
 
     for (int k = 0; k < samples; k++) begin
@@ -209,8 +218,8 @@ module decoder_bench;
 
       valid = rst_n && edges_released >= 4 && k >= restart_edge + 3;
       tolerance = 1.0 + bubbles + bubbles_last;
-      stalled_now = valid ? stall_class(phase_now - phase_last, tolerance) : NO;
-      expected = (valid && valid_last) ? both(stalled_last, stalled_now) : NO;
+      expected = (valid && valid_last)
+               ? stall_class(phase_now - phase_last, advance_last, tolerance, tolerance_last) : NO;
 
       // watchdog
       if (expected == YES) check(restart == 1'b1, k, "stalled ring and no restart");
@@ -235,10 +244,11 @@ module decoder_bench;
         if ($floor(phase_now / MODULUS) != $floor(phase_last / MODULUS)) cover_wrap++;
       end
 
+      advance_last = phase_now - phase_last;
+      tolerance_last = tolerance;
       phase_last = phase_now;
       bubbles_last = bubbles;
       valid_last = valid && !restart;
-      stalled_last = stalled_now;
     end
 
     $display("checks = %0d", checks);

@@ -52,7 +52,6 @@ module filca_decoder (
   logic [1:0]  release_sync;
   logic [1:0]  registered;
   logic [10:0] last_phase;
-  logic        slow_sample;
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) release_sync <= 2'b00;
@@ -60,37 +59,49 @@ module filca_decoder (
   end
 
   // Stall watchdog
-  // A running ring advances at least 32 LSB per sample (2 MHz). An advance
-  // within STALL_LSB of zero, either way, in two codes in a row
-  // means the ring has stopped, so restart clears the ring and resets the
-  // counter for one sample period. RST_N holds the watchdog off.
-  localparam logic [10:0] STALL_LSB = 11'd8;
+  // A running ring advances at least 32 LSB per sample (2 MHz), 64 LSB over
+  // two. Two codes in a row, each within NEAR_LSB of zero and with a sum
+  // within STALL_LSB of zero, either way, mean the ring has stopped, so
+  // restart clears the ring and resets the counter for one sample period.
+  // The sum is used because a held ring still moves the count by a pair of
+  // PHI edges per sample, from the samplers' kickback, which gives codes near
+  // 8 and 24 LSB in turn. RST_N holds the watchdog off.
+  localparam logic [10:0]        NEAR_LSB  = 11'd40;
+  localparam logic signed [11:0] STALL_LSB = 12'sd48;
 
-  logic [10:0] advance;
-  logic        stalled;
+  logic [10:0]        advance;
+  logic [10:0]        last_advance;
+  logic               have_last;
+  logic signed [11:0] pair;
+  logic               stalled;
 
   assign advance = phase - last_phase;
-  assign stalled = (advance <= STALL_LSB) || (advance >= 11'(-STALL_LSB));
+  assign pair    = $signed({advance[10], advance}) + $signed({last_advance[10], last_advance});
+  assign stalled = (advance <= NEAR_LSB || advance >= 11'(-NEAR_LSB))
+                && (last_advance <= NEAR_LSB || last_advance >= 11'(-NEAR_LSB))
+                && pair >= -STALL_LSB && pair <= STALL_LSB;
 
   always_ff @(negedge clk or negedge release_sync[1]) begin
     if (!release_sync[1]) begin
-      registered  <= 2'd0;
-      last_phase  <= '0;
-      dout        <= '0;
-      slow_sample <= 1'b0;
-      restart     <= 1'b0;
+      registered   <= 2'd0;
+      last_phase   <= '0;
+      dout         <= '0;
+      last_advance <= '0;
+      have_last    <= 1'b0;
+      restart      <= 1'b0;
     end else if (restart) begin
-      registered  <= 2'd0;
-      dout        <= '0;
-      slow_sample <= 1'b0;
-      restart     <= 1'b0;
+      registered   <= 2'd0;
+      dout         <= '0;
+      have_last    <= 1'b0;
+      restart      <= 1'b0;
     end else begin
       last_phase <= phase;
       if (registered != 2'd2) registered <= registered + 2'd1;
       dout <= (registered == 2'd0) ? 11'd0 : advance;
       if (registered != 2'd0) begin
-        slow_sample <= stalled;
-        if (stalled && slow_sample) begin
+        last_advance <= advance;
+        have_last    <= 1'b1;
+        if (stalled && have_last) begin
           restart    <= 1'b1;
           registered <= 2'd0;
           dout       <= '0;

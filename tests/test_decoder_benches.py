@@ -144,7 +144,7 @@ def test_reset_test_runs_clean(tmp_path, monkeypatch, capsys):
 
 def test_reset_test_counts_an_output_left_out_of_reset(tmp_path, monkeypatch, capsys):
     source = (ROOT / "rtl" / "filca_decoder.sv").read_text()
-    reset_branch = "      restart     <= 1'b0;\n    end else if (restart) begin"
+    reset_branch = "      restart      <= 1'b0;\n    end else if (restart) begin"
     assert reset_branch in source
     faulty = tmp_path / "filca_decoder.sv"
     faulty.write_text(source.replace(reset_branch, "    end else if (restart) begin"))
