@@ -7,6 +7,10 @@ from filca.ramp import crossings
 
 STAGES = 8
 GOOD_PERIODS_NEEDED = 3
+CODE_MODULUS = 2048
+RIGHT_LSB = 4
+RUNNING_LSB = 8
+CODES_AFTER_RESTART = 2
 
 
 def wavefronts(bits):
@@ -117,3 +121,52 @@ def settle_periods(time, differentials, phi, gray, release, threshold):
 
 def _period(edges):
     return 2 * float(np.mean(np.diff(edges)))
+
+
+def stall_phase(time, differentials, hysteresis):
+    """Crossing times of every stage, for a ring that may be stalled.
+
+    A stalled ring sits with each pair near zero, so a crossing counts only
+    once the pair has swung past the hysteresis.
+    """
+    events = [crossings(time, d, 0.0, 0, hysteresis) for d in differentials]
+    return np.sort(np.concatenate(events))
+
+
+def phase_advance(events, starts, stops):
+    """Fine steps of the ring between each pair of instants.
+
+    The phase holds still before the first and after the last crossing, so a
+    stalled stretch advances by zero.
+    """
+    steps = np.arange(events.size, dtype=float)
+    if events.size == 0:
+        return np.zeros(np.asarray(starts).shape)
+    return np.interp(stops, events, steps) - np.interp(starts, events, steps)
+
+
+def restart_samples(registers, codes, true_codes, stall, period, end):
+    """Sample periods from a stall to the first right code of a running ring.
+
+    A code is right within RIGHT_LSB of the ring's own advance, and the ring
+    runs when that advance exceeds RUNNING_LSB. The first right code must be
+    followed by right codes of a running ring only, CODES_AFTER_RESTART in all.
+    Returns (periods, settled). Unsettled, periods counts from the stall to
+    the end of the run, so the figure fails any bound it should.
+    """
+    registers = np.asarray(registers, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    true_codes = np.asarray(true_codes, dtype=float)
+    if not registers.size or registers.shape != codes.shape or codes.shape != true_codes.shape:
+        raise ValueError("registers, codes and true codes must be equal, non-empty arrays")
+    if end < registers[-1]:
+        raise ValueError("the run ends before its last register")
+    if period <= 0:
+        raise ValueError("the sample period must be positive")
+    error = (codes - true_codes + CODE_MODULUS // 2) % CODE_MODULUS - CODE_MODULUS // 2
+    good = (np.abs(error) < RIGHT_LSB) & (true_codes > RUNNING_LSB) & (registers > stall)
+    bad = np.nonzero(~good)[0]
+    first = bad[-1] + 1 if bad.size else 0
+    if registers.size - first < CODES_AFTER_RESTART:
+        return (end - stall) / period, False
+    return (registers[first] - stall) / period, True
