@@ -113,7 +113,7 @@ xdut vdd 0 vin iref clk rst_n dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 do
 {initial}
 
 * Stall hold
-* The ring leaves P = N by itself within about 0.1 us, so every ring node is
+* The ring leaves P = N by itself within 0.35 us, so every ring node is
 * switched to its P = N level (VR or ground) until the decoder first asserts
 * restart. held then charges past the switches' threshold and stays there.
 bheld held 0 i = '(v(xdut.restart) > {half} && v(held) < 1) ? -1m : 0'
@@ -364,7 +364,7 @@ def main():
             jobs.append(("wave_decay_periods", name, text, 0.0, True))
 
     results = list(pool.map(lambda job: judge(folder, job[1], job[2], job[3], vdd, job[4]), jobs))
-    restart_figures = restart.result()
+    watchdog = restart.result()
     pool.shutdown()
     for (figure, *_), periods in zip(jobs, results):
         figures[figure].append(periods)
@@ -372,8 +372,8 @@ def main():
     for figure, values in figures.items():
         worst = max(values)
         print(f"{figure} = {worst if np.isfinite(worst) else PERIODS_AFTER_RELEASE:.3f}")
-    print(f"restart_samples = {restart_figures['restart_samples']:.3f}")
-    print(f"stall_phi_edges = {restart_figures['stall_phi_edges']}")
+    print(f"restart_samples = {watchdog['restart_samples']:.3f}")
+    print(f"stall_phi_edges = {watchdog['stall_phi_edges']}")
 
 
 if __name__ == "__main__":
