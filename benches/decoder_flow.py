@@ -66,14 +66,22 @@ def main():
         env = dict(os.environ, FILCA_LIBERTY=str(liberty), FILCA_RESULTS=str(results),
                    FILCA_SDC=str(inputs / "filca_decoder.sdc"))
         run(["sta", "-no_init", "-exit", str(ROOT / "flow" / "signoff_timing.tcl")], log, env=env)
-        slacks[corner] = flow_reports.sta_slacks(log.read_text(errors="replace"))
+        try:
+            slacks[corner] = flow_reports.sta_slacks(log.read_text(errors="replace"))
+        except ValueError as error:
+            raise SystemExit(f"decoder_flow: {error}, see {log}") from None
         print(f"{corner}: setup {slacks[corner]['max']:.4f} ns, hold {slacks[corner]['min']:.4f} ns")
 
     # Router
-    violations = flow_reports.route_violations(
-        (reports / "5_route_drc.rpt").read_text(errors="replace") if (reports / "5_route_drc.rpt").exists() else None,
-        (logs / "5_2_route.log").read_text(errors="replace") if (logs / "5_2_route.log").exists() else None,
-    )
+    report = reports / "5_route_drc.rpt"
+    log = logs / "5_2_route.log"
+    try:
+        violations = flow_reports.route_violations(
+            report.read_text(errors="replace") if report.exists() else None,
+            log.read_text(errors="replace") if log.exists() else None,
+        )
+    except ValueError as error:
+        raise SystemExit(f"decoder_flow: {error}, see {report} and {log}") from None
 
     shutil.rmtree(inputs, ignore_errors=True)
     print(f"flow run time {minutes:.1f} min")
