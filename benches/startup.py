@@ -178,8 +178,7 @@ def counter_initial(rng, vdd, top=""):
     lines = []
     for bit in nodes.BITS:
         master, slave = rng.integers(0, 2, 2)
-        line = nodes.seed(bit, master, slave, vdd, f"{top}xcount")
-        lines.append(line.replace(f"v(g{bit})", f"v({top}g{bit})").replace(f"v(gb{bit})", f"v({top}gb{bit})"))
+        lines.append(nodes.seed(bit, master, slave, vdd, top=top))
     return lines
 
 

@@ -14,22 +14,25 @@ FRONT_BITS = (0, 1, 6, 7)
 BITS = range(8)
 
 
-def flip_flop(bit, counter="xcount"):
-    """Master, master_bar, q and qb of bit <bit> under counter instance <counter>."""
+def flip_flop(bit, counter="xcount", top=""):
+    """Master, master_bar, q and qb of bit <bit> under counter instance <counter>.
+
+    top names the instance that holds the counter and its outputs, with its dot.
+    """
     if bit not in BITS:
         raise ValueError(f"the counter has no bit {bit}")
-    level = f"{counter}.xfront" if bit in FRONT_BITS else counter
+    level = f"{top}{counter}.xfront" if bit in FRONT_BITS else f"{top}{counter}"
     return {
         "master": f"{level}.g{bit}_master",
         "master_bar": f"{level}.g{bit}_master_bar",
-        "q": f"g{bit}",
-        "qb": f"gb{bit}",
+        "q": f"{top}g{bit}",
+        "qb": f"{top}gb{bit}",
     }
 
 
-def seed(bit, master, slave, vdd, counter="xcount"):
+def seed(bit, master, slave, vdd, counter="xcount", top=""):
     """One .ic line that sets the master and the slave of a bit to 0 or 1."""
-    node = flip_flop(bit, counter)
+    node = flip_flop(bit, counter, top)
     return (
         f".ic v({node['master']})={master * vdd} v({node['master_bar']})={(1 - master) * vdd}"
         f" v({node['q']})={slave * vdd} v({node['qb']})={(1 - slave) * vdd}"

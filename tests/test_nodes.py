@@ -75,3 +75,12 @@ def test_missing_seed_is_found():
            "Warning : IC on non-existent node - xcount.xg2.qb, ignored\n")
     assert deck.missing_seeds(log) == ["xcount.xfront.xg0.q", "xcount.xg2.qb"]
     assert deck.missing_seeds("Circuit: Filca start-up case\n") == []
+
+
+def test_outputs_follow_the_top_instance():
+    node = nodes.flip_flop(6, top="xdut.")
+    assert node["q"] == "xdut.g6" and node["qb"] == "xdut.gb6"
+    assert node["master"] == "xdut.xcount.xfront.g6_master"
+    assert nodes.flip_flop(3, top="xdut.")["master_bar"] == "xdut.xcount.g3_master_bar"
+    line = nodes.seed(2, 1, 0, 1.8, top="xdut.")
+    assert "v(xdut.g2)=0" in line and "v(xdut.gb2)=1.8" in line
