@@ -43,17 +43,25 @@ The case therefore starts at the dip's end with VDD rising from 1.0 V over 100 n
 the decoder first asserts restart. The stall it tests is one that the circuit was not seen to reach.
 
 ## Fix
-Not made in the decoder. A copy of the decoder with the watchdog's threshold raised from 8 to 28 LSB, just
-under the 32 LSB that a ring at the 2 MHz floor advances per sample, was built for d_cosim outside the project
-and run in the same case at all three corners. Restart rose at 4.603 us at every corner, and the first right
-code of the running ring came 7.60 sample periods after the stall, within the row's 8. The codes registered
-from 1.6 us are given below.
+A copy of the decoder with the watchdog's threshold raised from 8 to 28 LSB, just under the 32 LSB that a ring
+at the 2 MHz floor advances per sample, was built for d_cosim outside the project and run in the same case at all
+three corners. It restarted the ring, but with little margin on either side: the largest stall code seen is
+26 LSB, and a ring below 1.75 MHz would be restarted.
 
-| Corner | PHI edges in the stall | Codes registered from 1.6 us (LSB) | Ring's own advance (LSB) |
-|---|---|---|---|
-| tt | 11 | 0 0 24 0 0 0 107 108 | 0 0 0 0 7.5 54.7 107.6 107.5 |
-| ss_cold | 9 | 0 0 24 0 0 0 52 51 | 0 0 0 0 7.5 26.2 51.3 51.3 |
-| ff_hot | 11 | 0 0 -8 0 0 0 157 157 | 0 0 0 0 7.5 80.2 157.0 156.9 |
+The decoder instead judges two codes in a row. Each must lie within 40 LSB of zero, either way, and their signed
+sum within 48 LSB of zero. The kickback stall moves the count by about two PHI edges per sample, so its pairs sum
+to about 32 LSB, while a ring at the 2 MHz floor gives at least 64 LSB over two samples. A ring above 126.5 MHz
+would read as stalled, against 106.85 MHz at VDD on ff_hot (vco bench). The decoder bench has a case with PHI
+toggling twice per sample in a stall (phi_stall_kickback), which restarts.
 
-The margin is small on both sides. The largest stall code seen is 26 LSB, and a ring running below 1.75 MHz,
-under the specification's 2 MHz floor, would be restarted. The codes that follow a restart hold at zero for two samples by design.
+`FILCA_STARTUP_CASES=restart signoff sim signoff/filca.toml startup --corner CORNER` on commit 1c29ae2 (the
+decoder with this rule) gave the figures below. Restart rose at 4.603 us at every corner, and the first right code
+came 7.60 sample periods after the stall, within the row's 8.
+
+| Corner | VR in the stall | PHI edges in the stall | Codes registered from 1.6 us (LSB) | Ring's own advance (LSB) |
+|---|---|---|---|---|
+| tt | 0.440 V | 11 | 0 0 24 0 0 0 107 108 | 0 0 0 0 7.5 54.7 107.6 107.5 |
+| ss_cold | 0.535 V | 9 | 0 0 24 0 0 0 52 51 | 0 0 0 0 7.5 26.2 51.3 51.3 |
+| ff_hot | 0.288 V | 11 | 0 0 2040 0 0 0 157 157 | 0 0 0 0 7.5 80.2 157.0 156.9 |
+
+The codes that follow a restart hold at zero for two samples by design.
