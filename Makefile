@@ -14,7 +14,7 @@ VERILATOR ?= verilator
 MODEL_SV  := model/filca_model.sv
 VL_FLAGS  := --binary --timing --no-sched-zero-delay --timescale 1ns/1ps -j 2
 
-.PHONY: all setup cosim model decoder-bench layout picture demo test pytest signoff pending tables crossings sampler-offset clean
+.PHONY: all setup cosim model decoder-bench layout picture plots demo test pytest signoff pending tables crossings sampler-offset clean
 
 all: cosim layout
 
@@ -22,7 +22,7 @@ all: cosim layout
 # Python packages
 # ----------------------------------------------------------------------------
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy gdstk
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy gdstk matplotlib
 
 # ----------------------------------------------------------------------------
 # Decoder for d_cosim
@@ -68,6 +68,17 @@ $(FRONT): layout/draw_counter_front.py spice/filca_counter_front.spice spice/fil
 
 picture: $(FRONT)
 	$(KLAYOUT) -zz -r layout/picture.py -rd gds=$(FRONT) -rd png=doc/counter_front_layout.png
+
+# ----------------------------------------------------------------------------
+# Datasheet
+# ----------------------------------------------------------------------------
+# Plots and the row table come from the last `signoff run signoff/filca.toml`.
+RESULTS ?= $(BUILD)/signoff/filca/spec
+RUN     ?= the last sign-off run in $(RESULTS)
+
+plots: setup picture
+	$(PYTHON) doc/plot_datasheet.py $(RESULTS)
+	$(PYTHON) doc/datasheet_rows.py $(RESULTS)/values.csv "$(RUN)"
 
 # ----------------------------------------------------------------------------
 # Main job

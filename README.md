@@ -22,7 +22,7 @@ sample.
               filca_counter (front: DP0..DP5, G0, G1, G6, G7;      filca_decoder ---> DOUT[10:0]
                              G2..G5) --G0..G7--> 8 count samplers --^   (SystemVerilog, d_cosim)
  CLK ---> filca_clock_buffer ---> 16 x filca_sampler (StrongARM + NOR latch)
- RST_N -> counter reset, ring clear, decoder reset
+ RST_N -> decoder reset; with the decoder's restart -> filca_reset_gate -> counter reset, ring clear
 ```
 
 ## 2. Ports
@@ -107,6 +107,14 @@ The counter front is drawn by a script. Its targets are listed below.
 | `make layout` | draws the counter front from its schematic into build/layout/filca_counter_front.gds |
 | `make picture` | renders that layout into doc/counter_front_layout.png with KLayout |
 
+The behavioural model and the decoder's own benches have the targets below.
+
+| Command | What it does |
+|---|---|
+| `make model` | builds the real-number model with the decoder RTL in Verilator (build/model/filca_model) |
+| `make decoder-bench` | builds the decoder's self-checking bench around the model |
+| `make plots` | draws the datasheet's plots into doc/ from the results of the last `signoff run` |
+
 CI runs `bash .ci/run`, which calls `make test`.
 
 ## 5. Sign-off
@@ -127,7 +135,9 @@ The sources are arranged as listed below.
 | benches/ | ngspice decks, command benches and post scripts |
 | filca/ | measurement code used by the post scripts |
 | rtl/ | the decoder and its d_cosim wrapper |
+| model/ | the real-number model of the analog core and its top, which drives the decoder RTL |
+| flow/ | the decoder's settings for the stock OpenROAD flow, its constraints and its timing script |
 | layout/ | the gdstk script that draws the counter front, and its picture script |
 | signoff/ | the configurations (filca.toml, and counter_front.toml for the drawn front), the locked limits and the pending list |
-| doc/ | the review table and the design notes |
+| doc/ | the datasheet, its plots and their generators, the review table and the design notes |
 | tests/ | pytest suite |
