@@ -227,8 +227,13 @@ decks in a separate copy, and the figures below are from those runs unless the t
        counting in a stall, so a watchdog that looks for a phase advance below 2 MHz would not fire.
      - medium
      - Not fixed. The latch narrows the stall's range but does not remove it.
-     - Later: the watchdog and its start-up case with the ring at P = N (the plan's section on the
-       watchdog) must count PHI edges in the stall. Listed in signoff/pending as shifter_stall_oscillation.
+     - The start-up bench's watchdog restart case holds the whole circuit at P = N from a dip's end and
+       counts PHI edges in the stall (9 to 11 at the three corners, in pairs after each CLK edge, from the
+       samplers' kickback, with no free oscillation). The watchdog judges two codes in a row and restarts
+       that stall at every corner (row watchdog_restart, note on the watchdog restart case). The decoder
+       bench's phi_stall_tt case shows that the free oscillation of this finding would still hide a stall
+       from the watchdog. No supply dip tried left the ring at P = N. Listed in signoff/pending as
+       shifter_stall_oscillation.
    * - DR-15
      - The phase buffer grew 1.5 times while its gate load doubled, so phib falls more slowly and the
        equaliser that keeps a rising pulse off a clk line left low shuts later.
