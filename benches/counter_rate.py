@@ -108,9 +108,9 @@ xsample clk p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7
 abridge [clk drst_n s0 s1 s2 s3 s4 s5 s6 s7 c0 c1 c2 c3 c4 c5 c6 c7]
 + [dclk drst ds0 ds1 ds2 ds3 ds4 ds5 ds6 ds7 dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7] logic_in
 adecode [dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 ds7 ds6 ds5 ds4 ds3 ds2 ds1 ds0 drst dclk]
-+ [do10 do9 do8 do7 do6 do5 do4 do3 do2 do1 do0] filca_decoder_model
-aout [do0 do1 do2 do3 do4 do5 do6 do7 do8 do9 do10]
-+ [dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10] logic_out
++ [drestart do10 do9 do8 do7 do6 do5 do4 do3 do2 do1 do0] filca_decoder_model
+aout [do0 do1 do2 do3 do4 do5 do6 do7 do8 do9 do10 drestart]
++ [dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 restart] logic_out
 .model logic_in  adc_bridge in_low={half} in_high={half}
 .model logic_out dac_bridge out_low=0 out_high=1
 
