@@ -1,0 +1,141 @@
+# ============================================================================
+# corner.py                 Model parameters measured from block runs
+# ============================================================================
+import math
+import re
+
+import numpy as np
+
+from filca import tau as counter_tau
+from filca.ramp import crossings
+
+LINE = re.compile(r"^\s*([\w.]+)\s*=\s*(\S+)\s*$")
+BITS = 8
+
+
+def figures(text, names):
+    """Values of 'name = number' lines, each printed exactly once and finite."""
+    found = {}
+    for line in text.splitlines():
+        match = LINE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, value = match.groups()
+        if name in found:
+            raise ValueError(f"{name} printed twice")
+        try:
+            number = float(value)
+        except ValueError:
+            raise ValueError(f"{name} is not a number: {value}") from None
+        if not math.isfinite(number):
+            raise ValueError(f"{name} is not finite: {value}")
+        found[name] = number
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError(f"missing {', '.join(missing)}")
+    return [found[name] for name in names]
+
+
+def table(volts, frequencies):
+    """V-to-f table checked for a rising input and a rising, positive frequency."""
+    volts = np.asarray(volts, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if volts.shape != frequencies.shape or volts.size < 2:
+        raise ValueError("the table needs two or more points of equal count")
+    if np.any(np.diff(volts) <= 0):
+        raise ValueError("table voltages must increase")
+    if np.any(frequencies <= 0) or np.any(np.diff(frequencies) <= 0):
+        raise ValueError("table frequencies must be positive and rise with the input")
+    return volts, frequencies
+
+
+def delays_per_bit(bits, taus):
+    """Mean counter delay (s) for each of the eight Gray bits.
+
+    The bits that toggled must follow the Gray sequence from some count, so
+    a counter that skipped or doubled an edge is refused. Every bit must
+    have toggled at least once.
+    """
+    bits = np.asarray(bits, dtype=int)
+    taus = np.asarray(taus, dtype=float)
+    if bits.shape != taus.shape or bits.size == 0:
+        raise ValueError("bits and delays must be equal, non-empty arrays")
+    if np.any(bits < 0) or not np.all(np.isfinite(taus)):
+        raise ValueError("an edge toggled no bit or two bits")
+    starts = [c for c in range(256)
+              if all(counter_tau.gray_bit(c + n + 1) == b for n, b in enumerate(bits))]
+    if not starts:
+        raise ValueError("the toggled bits do not follow the Gray sequence")
+    result = []
+    for bit in range(BITS):
+        chosen = taus[bits == bit]
+        if chosen.size == 0:
+            raise ValueError(f"bit {bit} never toggled")
+        result.append(float(chosen.mean()))
+    return result
+
+
+def transition_times(time, signal, low, high):
+    """Time from low to high (rising) or high to low (falling) at every full swing."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if not low < high:
+        raise ValueError("low must lie below high")
+    lows, highs = crossings(time, signal, low), crossings(time, signal, high)
+    events = sorted([(t, 0) for t in lows] + [(t, 1) for t in highs])
+    spans = [b[0] - a[0] for a, b in zip(events, events[1:]) if a[1] != b[1]]
+    return np.array(spans)
+
+
+def crossing_slopes(time, signal, start=0.0):
+    """|d signal / dt| at every zero crossing after start, from the two points around it."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    above = signal > 0
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[time[index] > start]
+    if index.size == 0:
+        raise ValueError("no crossing after the start")
+    return np.abs(signal[index + 1] - signal[index]) / (time[index + 1] - time[index])
+
+
+def spectrum(text):
+    """Frequency and density columns of an ngspice wrdata file."""
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            frequency, density = (float(value) for value in line.split()[:2])
+        except ValueError:
+            raise ValueError(f"line {number} is not two numbers: {line!r}") from None
+        rows.append((frequency, density))
+    if len(rows) < 2:
+        raise ValueError("a noise spectrum needs two or more points")
+    values = np.array(rows)
+    if np.any(np.diff(values[:, 0]) <= 0) or np.any(values[:, 1] < 0) or not np.all(np.isfinite(values)):
+        raise ValueError("noise spectrum frequencies must rise and densities be finite and positive")
+    return values[:, 0], values[:, 1]
+
+
+def band_rms(frequency, density, low, high):
+    """rms (V) of a density (V/sqrt(Hz)) from low to high, log-log interpolated."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if low < frequency[0] or high > frequency[-1] or not low < high:
+        raise ValueError(f"band {low:g} to {high:g} Hz lies outside the spectrum")
+    grid = np.geomspace(low, high, 2000)
+    power = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(density, 1e-300) ** 2)))
+    return float(np.sqrt(np.sum((power[1:] + power[:-1]) / 2 * np.diff(grid))))
+
+
+def jitter_kappa(noise_rms, slope, frequency, stages=8):
+    """Ring jitter (s/sqrt(s)) from one stage's noise over the slope at its crossing.
+
+    Each of the 2 * stages crossings per period adds an independent timing
+    error of noise_rms / slope, so the error after a time dt grows as
+    kappa * sqrt(dt) with kappa = sigma * sqrt(2 * stages * f).
+    """
+    if noise_rms < 0 or slope <= 0 or frequency <= 0:
+        raise ValueError("noise must be non-negative, slope and frequency positive")
+    return noise_rms / slope * math.sqrt(2 * stages * frequency)

@@ -1,0 +1,95 @@
+# ============================================================================
+# test_corner.py            Model parameters from block-run records
+# ============================================================================
+import math
+
+import numpy as np
+import pytest
+
+from filca import corner, tau
+
+
+def test_figures_in_order_and_refusals():
+    text = "a_mhz = 1.5\nnoise\nonoise.x1.r = 2e-9\n"
+    assert corner.figures(text, ["onoise.x1.r", "a_mhz"]) == [2e-9, 1.5]
+    with pytest.raises(ValueError):
+        corner.figures(text, ["a_mhz", "b_mhz"])
+    with pytest.raises(ValueError):
+        corner.figures(text + "a_mhz = 2\n", ["a_mhz"])
+    with pytest.raises(ValueError):
+        corner.figures("a_mhz = nan\n", ["a_mhz"])
+    with pytest.raises(ValueError):
+        corner.figures("a_mhz = 1.5x\n", ["a_mhz"])
+
+
+def test_table_refuses_bad_points():
+    corner.table([0.5, 0.6], [1e6, 2e6])
+    for volts, frequencies in (([0.6, 0.5], [1e6, 2e6]), ([0.5, 0.6], [2e6, 1e6]),
+                               ([0.5, 0.6], [0, 1e6]), ([0.5], [1e6]), ([0.5, 0.6], [1e6])):
+        with pytest.raises(ValueError):
+            corner.table(volts, frequencies)
+
+
+def gray_run(first, edges, delay_of_bit):
+    bits = [tau.gray_bit(first + n + 1) for n in range(edges)]
+    return bits, [delay_of_bit(b) for b in bits]
+
+
+def test_delays_per_bit_from_a_gray_run():
+    bits, taus = gray_run(60, 70, lambda b: 1e-9 + 0.1e-9 * b)
+    delays = corner.delays_per_bit(bits, taus)
+    assert delays == pytest.approx([1e-9 + 0.1e-9 * b for b in range(8)])
+
+
+def test_delays_per_bit_refusals():
+    bits, taus = gray_run(60, 70, lambda b: 1e-9)
+    with pytest.raises(ValueError):
+        corner.delays_per_bit(bits[:40], taus[:40])          # no G7
+    skipped = bits[:10] + bits[11:]
+    with pytest.raises(ValueError):
+        corner.delays_per_bit(skipped, taus[:-1])
+    with pytest.raises(ValueError):
+        corner.delays_per_bit(bits[:5] + [-1] + bits[6:], taus)
+    with pytest.raises(ValueError):
+        corner.delays_per_bit(bits, taus[:5] + [math.nan] + taus[6:])
+
+
+def test_transition_time_of_a_trapezoid():
+    time = np.linspace(0, 40e-9, 40001)
+    rise, fall = 1e-9, 2e-9
+    signal = np.interp(time, [0, 10e-9, 10e-9 + rise, 25e-9, 25e-9 + fall, 40e-9], [0, 0, 1.8, 1.8, 0, 0])
+    spans = corner.transition_times(time, signal, 0.18, 1.62)
+    assert spans == pytest.approx([0.8 * rise, 0.8 * fall], rel=1e-3)
+
+
+def test_crossing_slope_of_a_sine():
+    time = np.linspace(0, 1e-6, 200001)
+    signal = 0.5 * np.sin(2 * np.pi * 10e6 * time)
+    slopes = corner.crossing_slopes(time, signal, 1e-9)
+    assert slopes == pytest.approx(0.5 * 2 * np.pi * 10e6, rel=1e-3)
+
+
+def test_band_rms_of_white_and_flicker():
+    frequency = np.geomspace(10, 1e5, 201)
+    white = np.full(frequency.size, 100e-9)
+    assert corner.band_rms(frequency, white, 100, 10e3) == pytest.approx(100e-9 * math.sqrt(9900), rel=1e-3)
+    flicker = 1e-6 / np.sqrt(frequency)
+    assert corner.band_rms(frequency, flicker, 100, 10e3) == pytest.approx(1e-6 * math.sqrt(math.log(100)), rel=1e-3)
+    with pytest.raises(ValueError):
+        corner.band_rms(frequency, white, 1, 10e3)
+
+
+def test_spectrum_refusals():
+    assert corner.spectrum(" 1 2\n 10 3\n")[1] == pytest.approx([2, 3])
+    for text in ("", " 1 2\n", " 1 2\n 1 3\n", " 1 2\n 10 x\n", " 1 2\n 10 -3\n"):
+        with pytest.raises(ValueError):
+            corner.spectrum(text)
+
+
+def test_jitter_kappa():
+    # 1 mV over 0.25 V/ns is 4 ps a crossing; 16 crossings a period at 30 MHz
+    kappa = corner.jitter_kappa(1e-3, 0.25e9, 30e6)
+    assert kappa == pytest.approx(4e-12 * math.sqrt(16 * 30e6))
+    assert corner.jitter_kappa(2e-3, 0.25e9, 30e6) == pytest.approx(2 * kappa)
+    with pytest.raises(ValueError):
+        corner.jitter_kappa(1e-3, -0.25e9, 30e6)
