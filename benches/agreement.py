@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from filca import agreement, ramp, raw  # noqa: E402
 from filca.deck import run  # noqa: E402
-from model_runs import corner_model  # noqa: E402
+from model_runs import RAMP_INPUTS, corner_model  # noqa: E402
 
 RAMP_DECK = ROOT / "benches" / "ramp.sp"
 READ_DELAY = 50e-9          # after the falling CLK edge, as the ramp bench reads DOUT
@@ -82,7 +82,7 @@ def main():
 
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    seed = int(os.environ.get("SIGNOFF_SEED", "1"))
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     times, volts, release = ramp_timing(RAMP_DECK.read_text())
 
@@ -95,7 +95,7 @@ def main():
     circuit = time.time() - began
 
     # Model on the same ramp, from its own block runs
-    model, _ = corner_model(folder)
+    model, _ = corner_model(folder, RAMP_INPUTS)
     edges = int(np.ceil((registers[-1] - FIRST_EDGE) / PERIOD)) + 1
     result = model_run(model, Pwl(times, volts), edges, seed, folder / "model", release=release)
     predicted = agreement.matched(registers, codes, result.codes, FIRST_EDGE, PERIOD)

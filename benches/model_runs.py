@@ -19,10 +19,13 @@ from vco_deck import BLOCK, COUNTED_PERIODS, MARGIN, POINTS_PER_PERIOD, SETTLE_P
 # ----------------------------------------------------------------------------
 # V-to-f table
 # ----------------------------------------------------------------------------
-# The -6 dBFS window (0.65 to 0.95 V) is sampled every 25 mV, the rest of
-# the input range every 50 mV for the ramp. The model interpolates linearly.
-WINDOW = [0.65 + 0.025 * k for k in range(13)]
-INPUTS = [0.5, 0.55, 0.6] + WINDOW + [1.0, 1.05, 1.1]
+# The -6 dBFS window (0.65 to 0.95 V) is sampled every 25 mV. The sine
+# never leaves it, so its table adds only the ends of the range, and the
+# ramp's table adds points every 50 mV outside it. The model interpolates
+# linearly.
+WINDOW = [round(0.65 + 0.025 * k, 4) for k in range(13)]
+SINE_INPUTS = [0.5] + WINDOW + [1.1]
+RAMP_INPUTS = [0.5, 0.55, 0.6] + WINDOW + [1.0, 1.05, 1.1]
 MIDDLE = 0.8
 BAND = 10e3
 RECORD_BIN = 1e6 / 16384       # lowest frequency that the SNDR record resolves
@@ -79,11 +82,13 @@ def table_name(index):
     return f"t{index:02d}"
 
 
-def table_deck(header, netlist, vdd, settle=SETTLE_PERIODS, points=POINTS_PER_PERIOD):
+def table_deck(header, netlist, vdd, inputs, settle=SETTLE_PERIODS, points=POINTS_PER_PERIOD):
     """Deck of every table input, each in its own run as the vco bench does it."""
+    if not any(abs(value - MIDDLE) < 1e-9 for value in inputs) or inputs != sorted(inputs):
+        raise ValueError("table inputs must rise and hold mid-scale")
     text = TABLE_HEADER.format(header=header, netlist=netlist, root=ROOT, vdd=vdd, settle=settle,
-                               counted=COUNTED_PERIODS, last=COUNTED_PERIODS + 1, first=INPUTS[0])
-    for index, value in enumerate(INPUTS):
+                               counted=COUNTED_PERIODS, last=COUNTED_PERIODS + 1, first=inputs[0])
+    for index, value in enumerate(inputs):
         name = table_name(index)
         text += BLOCK.format(name=name, label=f"{value:g} V", source=f"alter vsrc dc = {value:g}",
                              margin=MARGIN, points=points)
@@ -92,11 +97,11 @@ def table_deck(header, netlist, vdd, settle=SETTLE_PERIODS, points=POINTS_PER_PE
     return text + ".endc\n.end\n"
 
 
-def vto_f(folder, header, netlist, vdd, name="table", **options):
+def vto_f(folder, header, netlist, vdd, inputs, name="table", **options):
     """Table inputs (V), frequencies (Hz), and the rail and its current at mid-scale."""
-    log = run(folder, name, table_deck(header, netlist, vdd, **options)).read_text(errors="replace")
-    names = [f"f_{table_name(k)}_mhz" for k in range(len(INPUTS))]
-    volts, frequencies = corner.table(INPUTS, np.array(corner.figures(log, names)) * 1e6)
+    log = run(folder, name, table_deck(header, netlist, vdd, inputs, **options)).read_text(errors="replace")
+    names = [f"f_{table_name(k)}_mhz" for k in range(len(inputs))]
+    volts, frequencies = corner.table(inputs, np.array(corner.figures(log, names)) * 1e6)
     rail, current = corner.figures(log, ["vr_mid_v", "itop_mid_a"])
     return volts, frequencies, rail, current
 
@@ -276,7 +281,7 @@ def stage_noise(folder, header, netlist, vdd, rail, frequency):
 # ----------------------------------------------------------------------------
 # Model at a corner
 # ----------------------------------------------------------------------------
-def corner_model(folder, say=print):
+def corner_model(folder, inputs, say=print):
     """Every block run at the signoff corner, and the model that they set."""
     from filca.model import CornerModel
 
@@ -285,7 +290,7 @@ def corner_model(folder, say=print):
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     aperture = APERTURE[os.environ["SIGNOFF_CORNER"]]
 
-    volts, frequencies, rail, current = vto_f(folder, header, netlist, vdd)
+    volts, frequencies, rail, current = vto_f(folder, header, netlist, vdd, inputs)
     middle = float(np.interp(MIDDLE, volts, frequencies))
     delays, transition, slope = counter_delays(folder, header, netlist, vdd, middle)
     input_rms, source, degeneration = vtoi_noise(folder, header, netlist, vdd, rail)

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from filca import sndr  # noqa: E402
-from model_runs import corner_model  # noqa: E402
+from model_runs import SINE_INPUTS, corner_model  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Stimulus
@@ -34,10 +34,10 @@ def main():
     from filca.model import Sine, run
 
     folder = Path(os.environ["SIGNOFF_DIR"])
-    seed = int(os.environ.get("SIGNOFF_SEED", "1"))
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     began = time.time()
 
-    model, extra = corner_model(folder)
+    model, extra = corner_model(folder, SINE_INPUTS)
     blocks = time.time() - began
 
     tone = sndr.coherent_tone(TONE, RATE, SAMPLES)

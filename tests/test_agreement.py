@@ -83,10 +83,13 @@ def test_ramp_deck_inlines_every_relative_include():
 
 def test_table_deck_has_every_input_once():
     module = bench("model_runs")
-    text = module.table_deck("/h.spice", "/n.spice", 1.8)
-    for index, value in enumerate(module.INPUTS):
-        assert text.count(f"echo f_t{index:02d}_mhz") == 1
-        assert f"alter vsrc dc = {value:g}\n" in text
-    assert text.count("echo vr_mid_v") == 1
-    assert module.INPUTS == sorted(module.INPUTS)
-    assert module.INPUTS[0] == 0.5 and module.INPUTS[-1] == 1.1
+    for inputs in (module.SINE_INPUTS, module.RAMP_INPUTS):
+        text = module.table_deck("/h.spice", "/n.spice", 1.8, inputs)
+        for index, value in enumerate(inputs):
+            assert text.count(f"echo f_t{index:02d}_mhz") == 1
+            assert f"alter vsrc dc = {value:g}\n" in text
+        assert text.count("echo vr_mid_v") == 1
+        assert inputs == sorted(inputs)
+        assert inputs[0] == 0.5 and inputs[-1] == 1.1
+    with pytest.raises(ValueError):
+        module.table_deck("/h.spice", "/n.spice", 1.8, [0.5, 0.6])
