@@ -19,13 +19,14 @@ from vco_deck import BLOCK, COUNTED_PERIODS, MARGIN, POINTS_PER_PERIOD, SETTLE_P
 # ----------------------------------------------------------------------------
 # V-to-f table
 # ----------------------------------------------------------------------------
-# The -6 dBFS window (0.65 to 0.95 V) is sampled every 25 mV. The sine
-# never leaves it, so its table adds only the ends of the range, and the
-# ramp's table adds points every 50 mV outside it. The model interpolates
-# linearly.
-WINDOW = [round(0.65 + 0.025 * k, 4) for k in range(13)]
+# The -6 dBFS window (0.65 to 0.95 V) is sampled at the vco bench's nine
+# points. The sine never leaves it, so its table adds only the ends of the
+# range, and the ramp's table adds a point near each end. The model
+# interpolates linearly.
+WINDOW = [round(0.65 + 0.0375 * k, 4) for k in range(9)]
 SINE_INPUTS = [0.5] + WINDOW + [1.1]
-RAMP_INPUTS = [0.5, 0.55, 0.6] + WINDOW + [1.0, 1.05, 1.1]
+RAMP_INPUTS = [0.5, 0.575] + WINDOW + [1.025, 1.1]
+CLOCKED_INPUTS = [0.5, 0.8, 1.1]
 MIDDLE = 0.8
 BAND = 10e3
 RECORD_BIN = 1e6 / 16384       # lowest frequency that the SNDR record resolves
@@ -82,6 +83,19 @@ def table_name(index):
     return f"t{index:02d}"
 
 
+def period_scale(previous, value):
+    """Factor on the period carried to the next input, which keeps it above the true one.
+
+    f at least doubles from 0.5 to 0.65 V at every corner (vco bench), and
+    rises by at least a third from 0.95 to 1.1 V.
+    """
+    if previous <= 0.5 and value >= 0.65:
+        return 0.5
+    if previous <= 0.95 and value >= 1.1:
+        return 0.75
+    return 1.0
+
+
 def table_deck(header, netlist, vdd, inputs, settle=SETTLE_PERIODS, points=POINTS_PER_PERIOD):
     """Deck of every table input, each in its own run as the vco bench does it."""
     if not any(abs(value - MIDDLE) < 1e-9 for value in inputs) or inputs != sorted(inputs):
@@ -90,6 +104,9 @@ def table_deck(header, netlist, vdd, inputs, settle=SETTLE_PERIODS, points=POINT
                                counted=COUNTED_PERIODS, last=COUNTED_PERIODS + 1, first=inputs[0])
     for index, value in enumerate(inputs):
         name = table_name(index)
+        scale = period_scale(inputs[index - 1], value) if index else 1.0
+        if scale != 1.0:
+            text += f"\nlet period = {scale} * $period\nset period = $&period\n"
         text += BLOCK.format(name=name, label=f"{value:g} V", source=f"alter vsrc dc = {value:g}",
                              margin=MARGIN, points=points)
         if abs(value - MIDDLE) < 1e-9:
@@ -104,6 +121,89 @@ def vto_f(folder, header, netlist, vdd, inputs, name="table", **options):
     volts, frequencies = corner.table(inputs, np.array(corner.figures(log, names)) * 1e6)
     rail, current = corner.figures(log, ["vr_mid_v", "itop_mid_a"])
     return volts, frequencies, rail, current
+
+
+# ----------------------------------------------------------------------------
+# Sampler clock load
+# ----------------------------------------------------------------------------
+# The ring runs slower while the samplers evaluate (CLK high) than while they
+# are idle, as in the table, and its rail recovers through the idle half.
+# These runs clock the sampler array at 1 MS/s and take the phase advance
+# between two sampling instants, which is what a code measures, at three
+# inputs. Their ratio to the table is fitted by a parabola and applied to
+# every table point.
+CLOCKED_DECK = """Filca ring phase per sample with clocked samplers
+.include {header}
+.include {netlist}
+.include {root}/spice/filca_ring.spice
+.include {root}/spice/filca_sampler_array.spice
+.include {root}/benches/bench_drivers.spice
+
+vdd     vdd    0    {vdd}
+vbench  vbench 0    {vdd}
+iref    vbench iref 10u
+vsrc    vs     0    {first}
+xrsrc   vs     vin  0 sky130_fd_pr__res_high_po_0p35 l=9.2
+vclk    clkraw 0    pulse(0 {vdd} 0.1u 0.2n 0.2n 0.5u 1u)
+xclk    clkraw clk  vbench 0 bench_driver
+
+xvtoi   vin iref vr pbias vdd 0 filca_vtoi
+xring   p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 vr 0 0 filca_ring
+xshift  p0 n0 phi pbias vdd 0 filca_level_shifter
+""" + "".join(f"xdummy{k} p{k} n{k} vdd 0 filca_shifter_dummy\n" for k in range(1, 8)) + """
+* count samplers see a static count
+xsample clk p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7
++ 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd
++ s0 s1 s2 s3 s4 s5 s6 s7 c0 c1 c2 c3 c4 c5 c6 c7
++ sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7 vdd 0 filca_sampler_array
+
+.ic v(p0)=0.7 v(p1)=0.7 v(p2)=0.7 v(p3)=0.7 v(p4)=0 v(p5)=0 v(p6)=0 v(p7)=0
+.ic v(n0)=0 v(n1)=0 v(n2)=0 v(n3)=0 v(n4)=0.7 v(n5)=0.7 v(n6)=0.7 v(n7)=0.7
+.options reltol=1e-4
+
+.save v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7)
+.save v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) v(xsample.ckb0)
+.control
+set num_threads=1
+{runs}
+.endc
+.end
+"""
+
+CLOCKED_RUN = """
+* input {value} V
+alter vsrc dc = {value}
+tran {step} {stop} 0 {step}
+foreach k 0 1 2 3 4 5 6 7
+  let d$k = v(p$k) - v(n$k)
+end
+let ckb = v(xsample.ckb0)
+set filetype=binary
+write clocked_{index}.raw d0 d1 d2 d3 d4 d5 d6 d7 ckb
+"""
+FIRST_SAMPLE = 1.1e-6       # one sample period after the first CLK edge
+SAMPLE_PERIOD = 1e-6
+STEPS_PER_PERIOD = 150
+
+
+def clocked_frequencies(folder, header, netlist, vdd, frequencies, inputs=CLOCKED_INPUTS):
+    """Mean ring frequency (Hz) over one sample period with the samplers clocked.
+
+    frequencies are the table's at the same inputs, which set each run's
+    time step.
+    """
+    stop = FIRST_SAMPLE + SAMPLE_PERIOD + 0.05e-6
+    runs = "".join(CLOCKED_RUN.format(value=value, index=index, stop=f"{stop:.4e}",
+                                      step=f"{1 / (STEPS_PER_PERIOD * frequency):.4e}")
+                   for index, (value, frequency) in enumerate(zip(inputs, frequencies)))
+    run(folder, "clocked", CLOCKED_DECK.format(header=header, netlist=netlist, root=ROOT, vdd=vdd,
+                                               first=inputs[0], runs=runs))
+    result = []
+    for index in range(len(inputs)):
+        data = raw.read(folder / f"clocked_{index}.raw")
+        result.append(corner.sample_advance(data["time"], [data[f"d{k}"] for k in range(8)], data["ckb"],
+                                            vdd / 2, FIRST_SAMPLE, SAMPLE_PERIOD) / (16 * SAMPLE_PERIOD))
+    return result
 
 
 # ----------------------------------------------------------------------------
@@ -291,6 +391,10 @@ def corner_model(folder, inputs, say=print):
     aperture = APERTURE[os.environ["SIGNOFF_CORNER"]]
 
     volts, frequencies, rail, current = vto_f(folder, header, netlist, vdd, inputs)
+    idle = [float(np.interp(value, volts, frequencies)) for value in CLOCKED_INPUTS]
+    clocked = clocked_frequencies(folder, header, netlist, vdd, idle)
+    ratio = np.polynomial.polynomial.polyfit(CLOCKED_INPUTS, np.array(clocked) / idle, 2)
+    frequencies = corner.table(volts, frequencies * np.polynomial.polynomial.polyval(volts, ratio))[1]
     middle = float(np.interp(MIDDLE, volts, frequencies))
     delays, transition, slope = counter_delays(folder, header, netlist, vdd, middle)
     input_rms, source, degeneration = vtoi_noise(folder, header, netlist, vdd, rail)
@@ -307,9 +411,12 @@ def corner_model(folder, inputs, say=print):
         jitter_kappa=kappa,
         noise_density=density,
     )
-    say("V-to-f table (schematic blocks at the corner)")
-    for value, frequency in zip(volts, frequencies):
-        say(f"  {value:.4f} V  {frequency / 1e6:.4f} MHz")
+    say("V-to-f table (schematic blocks at the corner), samplers idle and the model's, clocked")
+    factors = np.polynomial.polynomial.polyval(volts, ratio)
+    for value, frequency, factor in zip(volts, frequencies, factors):
+        say(f"  {value:.4f} V  {frequency / factor / 1e6:9.4f} MHz  {frequency / 1e6:9.4f} MHz")
+    say("clocked against idle at " + ", ".join(
+        f"{v:g} V {c / 1e6:.4f} / {i / 1e6:.4f} MHz" for v, c, i in zip(CLOCKED_INPUTS, clocked, idle)))
     say(f"mid-scale rail {rail:.4f} V, ring current {current * 1e6:.3f} uA")
     say("counter delay per toggling Gray bit, G0 first: " + " ".join(f"{d * 1e9:.3f}" for d in delays) + " ns")
     say(f"count bits 10-90% transition, worst {transition * 1e9:.3f} ns; sampler aperture {aperture * 1e9:.2f} ns")
@@ -318,4 +425,5 @@ def corner_model(folder, inputs, say=print):
     return model, {
         "rail": rail, "current": current, "transition": transition, "slope": slope,
         "input_rms": input_rms, "stage_rms": stage_rms, "middle": middle,
+        "idle": idle, "clocked": clocked,
     }

@@ -6,6 +6,7 @@ import re
 
 import numpy as np
 
+from filca import ramp
 from filca import tau as counter_tau
 from filca.ramp import crossings
 
@@ -73,6 +74,26 @@ def delays_per_bit(bits, taus):
             raise ValueError(f"bit {bit} never toggled")
         result.append(float(chosen.mean()))
     return result
+
+
+def sample_advance(time, differentials, ckb, threshold, first, period):
+    """Ring phase advance (fine steps) between the sampling instants nearest first and first + period.
+
+    Sampling instants are the falling edges of ckb. Each must lie within a
+    tenth of a period of its target.
+    """
+    events = ramp.ring_phase(time, differentials)
+    instants = crossings(time, ckb, threshold, -1)
+    chosen = []
+    for target in (first, first + period):
+        if instants.size == 0:
+            raise ValueError("the samplers were never clocked")
+        nearest = instants[np.argmin(np.abs(instants - target))]
+        if abs(nearest - target) > 0.1 * period:
+            raise ValueError(f"no sampling instant near {target:.3e} s")
+        chosen.append(nearest)
+    start, stop = ramp.phase_at(events, chosen)
+    return float(stop - start)
 
 
 def transition_times(time, signal, low, high):

@@ -93,3 +93,13 @@ def test_table_deck_has_every_input_once():
         assert inputs[0] == 0.5 and inputs[-1] == 1.1
     with pytest.raises(ValueError):
         module.table_deck("/h.spice", "/n.spice", 1.8, [0.5, 0.6])
+
+
+def test_carried_period_stays_above_the_true_one():
+    module = bench("model_runs")
+    assert module.period_scale(0.5, 0.65) == 0.5
+    assert module.period_scale(0.95, 1.1) == 0.75
+    assert module.period_scale(0.65, 0.6875) == 1.0
+    text = module.table_deck("/h.spice", "/n.spice", 1.8, module.SINE_INPUTS)
+    assert text.count("let period = 0.5 * $period") == 1
+    assert text.count("let period = 0.75 * $period") == 1

@@ -93,3 +93,16 @@ def test_jitter_kappa():
     assert corner.jitter_kappa(2e-3, 0.25e9, 30e6) == pytest.approx(2 * kappa)
     with pytest.raises(ValueError):
         corner.jitter_kappa(1e-3, -0.25e9, 30e6)
+
+
+def test_sample_advance_of_an_ideal_ring():
+    frequency = 7.3e6
+    time = np.linspace(0, 2.3e-6, 230001)
+    differentials = [np.sin(2 * np.pi * frequency * time - k * np.pi / 8) for k in range(8)]
+    ckb = np.where(((time - 0.1e-6) % 1e-6) < 0.5e-6, 0.0, 1.8)
+    advance = corner.sample_advance(time, differentials, ckb, 0.9, 1.1e-6, 1e-6)
+    assert advance == pytest.approx(16 * frequency * 1e-6, abs=0.05)
+    with pytest.raises(ValueError):
+        corner.sample_advance(time, differentials, ckb, 0.9, 1.6e-6, 1e-6)
+    with pytest.raises(ValueError):
+        corner.sample_advance(time, differentials, np.full(time.size, 1.8), 0.9, 1.1e-6, 1e-6)
