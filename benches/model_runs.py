@@ -26,7 +26,7 @@ from vco_deck import BLOCK, COUNTED_PERIODS, MARGIN, POINTS_PER_PERIOD, SETTLE_P
 WINDOW = [round(0.65 + 0.0375 * k, 4) for k in range(9)]
 SINE_INPUTS = [0.5] + WINDOW + [1.1]
 RAMP_INPUTS = [0.5, 0.575] + WINDOW + [1.025, 1.1]
-CLOCKED_INPUTS = [0.5, 0.8, 1.1]
+CLOCKED_INPUTS = [0.5, 0.65, 0.8, 0.95, 1.1]
 MIDDLE = 0.8
 BAND = 10e3
 RECORD_BIN = 1e6 / 16384       # lowest frequency that the SNDR record resolves
@@ -129,9 +129,9 @@ def vto_f(folder, header, netlist, vdd, inputs, name="table", **options):
 # The ring runs slower while the samplers evaluate (CLK high) than while they
 # are idle, as in the table, and its rail recovers through the idle half.
 # These runs clock the sampler array at 1 MS/s and take the phase advance
-# between two sampling instants, which is what a code measures, at three
-# inputs. Their ratio to the table is fitted by a parabola and applied to
-# every table point.
+# between two sampling instants, which is what a code measures, at five
+# inputs, the window's ends and middle and the range's ends. A quartic
+# through their ratios to the table scales every table point.
 CLOCKED_DECK = """Filca ring phase per sample with clocked samplers
 .include {header}
 .include {netlist}
@@ -391,9 +391,10 @@ def corner_model(folder, inputs, say=print):
     aperture = APERTURE[os.environ["SIGNOFF_CORNER"]]
 
     volts, frequencies, rail, current = vto_f(folder, header, netlist, vdd, inputs)
+    idle_table = frequencies
     idle = [float(np.interp(value, volts, frequencies)) for value in CLOCKED_INPUTS]
     clocked = clocked_frequencies(folder, header, netlist, vdd, idle)
-    ratio = np.polynomial.polynomial.polyfit(CLOCKED_INPUTS, np.array(clocked) / idle, 2)
+    ratio = np.polynomial.polynomial.polyfit(CLOCKED_INPUTS, np.array(clocked) / idle, len(CLOCKED_INPUTS) - 1)
     frequencies = corner.table(volts, frequencies * np.polynomial.polynomial.polyval(volts, ratio))[1]
     middle = float(np.interp(MIDDLE, volts, frequencies))
     delays, transition, slope = counter_delays(folder, header, netlist, vdd, middle)
@@ -425,5 +426,5 @@ def corner_model(folder, inputs, say=print):
     return model, {
         "rail": rail, "current": current, "transition": transition, "slope": slope,
         "input_rms": input_rms, "stage_rms": stage_rms, "middle": middle,
-        "idle": idle, "clocked": clocked,
+        "idle": idle, "clocked": clocked, "volts": volts, "idle_table": idle_table,
     }

@@ -57,7 +57,9 @@ def main():
     # Unjudged figures of the block runs
     for volts in (0.5, 0.8, 1.1):
         frequency = np.interp(volts, model.table_v, model.table_f)
+        idle = np.interp(volts, extra["volts"], extra["idle_table"])
         print(f"f_{int(round(volts * 10))}_mhz = {frequency / 1e6:.4f}")
+        print(f"f_{int(round(volts * 10))}_idle_mhz = {idle / 1e6:.4f}")
     for bit, delay in enumerate(model.tau):
         print(f"tau_g{bit}_ns = {delay * 1e9:.4f}")
     print(f"aperture_count_ns = {model.aperture_count * 1e9:.4f}")
