@@ -19,8 +19,8 @@ from model_runs import SINE_INPUTS, corner_model  # noqa: E402
 # Stimulus
 # ----------------------------------------------------------------------------
 # -6 dBFS of the 0.5 to 1.1 V range, moved to an odd number of cycles in the
-# record. The first codes after the release are dropped: DOUT is zero until
-# the decoder has two phases, and the ring starts from its clear.
+# record. The first codes after the release are dropped, because DOUT stays
+# zero until the decoder holds two phases and the ring starts from its clear.
 OFFSET = 0.8
 AMPLITUDE = 0.15
 TONE = 2e3
