@@ -38,26 +38,36 @@ the benches' output. The stage's spectrum is cut at 1/(2 Td) because the kit's s
 floor of about 0.3 nV/sqrt(Hz) above 10 GHz that would otherwise add a third to the rms.
 
 ## 2. SNDR
-The figures below come from `signoff sim signoff/filca.toml sndr --corner CORNER` on commit 59f1a77. Every
-frequency is in MHz, the model's (clocked) first and the idle table's second.
+The figures below come from `signoff sim signoff/filca.toml sndr --corner CORNER` on commit 59f1a77, one
+run at each corner with seed 1. Every frequency is in MHz, the model's (clocked) first and the idle table's
+second.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| sndr_db (row sndr, at least 46 dB, and sndr_56) | 57.73 | | |
-| HD2 / HD3 of the codes | -64.51 / -58.98 dBc | | |
-| f at 0.5 V | 6.7227 / 7.4097 | | |
-| f at 0.8 V | 31.951 / 34.817 | | |
-| f at 1.1 V | 58.398 / 63.300 | | |
-| tau, G0 to G7 (ns) | 2.179, 1.691, 1.560, 1.594, 1.599, 1.552, 1.800, 1.820 | | |
-| count bits' worst 10-90% transition | 0.222 ns | | |
-| input noise in the band, estimate | 15.35 uV rms (154.0 nV/sqrt(Hz)) | | |
-| stage noise, estimate | 0.964 mV rms | | |
-| ring jitter after 1 us, estimate | 23.6 ps | | |
-| bench time | 14.1 min | | |
+| sndr_db (row sndr, at least 46 dB, and sndr_56) | 57.73 | 49.28 | 55.33 |
+| HD2 / HD3 of the codes | -64.51 / -58.98 dBc | -50.29 / -56.24 dBc | -55.94 / -64.39 dBc |
+| f at 0.5 V | 6.7227 / 7.4097 | 3.2057 / 3.5497 | 9.8105 / 10.6849 |
+| f at 0.8 V | 31.951 / 34.817 | 27.806 / 30.370 | 33.493 / 36.194 |
+| f at 1.1 V | 58.398 / 63.300 | 55.448 / 60.072 | 57.862 / 62.287 |
+| tau, G0 to G7 (ns) | 2.179, 1.691, 1.560, 1.594, 1.599, 1.552, 1.800, 1.820 | 3.600, 3.019, 2.763, 2.793, 2.790, 2.730, 3.202, 3.267 | 1.591, 1.164, 1.078, 1.081, 1.080, 1.034, 1.262, 1.276 |
+| count bits' worst 10-90% transition | 0.222 ns | 0.299 ns | 0.211 ns |
+| input noise in the band, estimate | 15.35 uV rms (154.0 nV/sqrt(Hz)) | 14.52 uV rms (145.7 nV/sqrt(Hz)) | 16.30 uV rms (163.5 nV/sqrt(Hz)) |
+| stage noise, estimate | 0.964 mV rms | 0.818 mV rms | 1.309 mV rms |
+| ring jitter after 1 us, estimate | 23.6 ps | 21.1 ps | 42.7 ps |
+| bench time | 14.1 min | 13.0 min | 12.8 min |
 
-The idle table's frequencies at 0.5 and 1.1 V match the vco bench's f_min and f_max at tt (7.41 and
-63.28 MHz in the README's results). The static-curve estimate of the vco bench (59.15 dB at tt) has neither
+The row sndr is met at every corner and the stretch row sndr_56 at tt alone. The idle table's frequencies
+at 0.5 and 1.1 V match the vco bench's f_min and f_max (7.41 / 3.56 / 10.69 and 63.28 / 60.05 / 62.27 MHz in
+the README's results) to 0.4%. The vco bench's static-curve estimate (59.15 / 54.37 / 60.41 dB) has neither
 the clock load, noise nor jitter.
+
+The clock load decides the worst corner. The clocked-to-idle ratio rises across the window by 0.0068,
+0.0081 and 0.0048 at tt, ss_cold and ff_hot, which adds compression and moves HD2. The vco bench's cubic fit
+of the nine window points gives HD2 of -61.47 dBc at ss_cold on the idle table of this run and -50.35 dBc on
+the model's table, so the model's -50.29 dBc is the static curve's, and the plan's HD2 budget of -50 dBc is
+met by 0.3 dB. A parabola through the three window points alone in place of the quartic gave -50.34 dBc and
+49.17 dB (offline, same runs), so the figure does not come from the fit. The vco bench, whose samplers are
+idle, does not see this, and its HD2 figures read the idle ring.
 
 ## 3. Agreement
 The figures below come from `signoff sim signoff/filca.toml agreement --corner tt` on commit 59f1a77. The
@@ -84,8 +94,10 @@ the bottom of the range has been tried. At the sine's steepest slope (1.9 mV/us)
 by under 0.2 mV.
 
 ## 4. Run time and what was not run
-The bench times above were taken on a machine shared with other helpers' simulations (load 4 to 6 on 8
-cores), not an idle one. They exceed the plan's budget of about 5 minutes for the sndr bench, mostly in the
-idle table (about 5.5 minutes at tt) and the clocked runs (about 6.3 minutes at tt, longest at 1.1 V, where
-the ring makes 125 periods). Neither bench has run in a clean-clone CI run. The rows sndr, sndr_56 and
+The bench times above were taken on a machine shared with other simulations (load 4 to 6 on 8 cores), not
+an idle one. They exceed the plan's budget of about 5 minutes for the sndr bench, mostly in the idle table
+(about 5.5 minutes at tt) and the clocked runs (about 6.3 minutes at tt, longest at 1.1 V, where the ring
+makes 125 periods), and the brief's aim of about 6 minutes per corner is not met. The model itself takes
+about a second. The agreement bench ran at tt only, as its row asks, and once. No mismatch sample, no
+crossing of benches/sweeps.toml and no second seed of the model was run. Neither bench has run in a clean-clone CI run. The rows sndr, sndr_56 and
 model_agreement stand in signoff/pending, which was not edited.
