@@ -62,7 +62,7 @@ the README's results) to 0.4%. The vco bench's static-curve estimate (59.15 / 54
 the clock load, noise nor jitter.
 
 The clock load decides the worst corner. The clocked-to-idle ratio rises across the window by 0.0068,
-0.0081 and 0.0048 at tt, ss_cold and ff_hot, which adds compression and moves HD2. The vco bench's cubic fit
+0.0081 and 0.0048 at tt, ss_cold and ff_hot, which steepens the curve towards the top of the window and moves HD2. The vco bench's cubic fit
 of the nine window points gives HD2 of -61.47 dBc at ss_cold on the idle table of this run and -50.35 dBc on
 the model's table, so the model's -50.29 dBc is the static curve's, and the plan's HD2 budget of -50 dBc is
 met by 0.3 dB. A parabola through the three window points alone in place of the quartic gave -50.34 dBc and
