@@ -249,3 +249,54 @@ decks in a separate copy, and the figures below are from those runs unless the t
      - No circuit change. The slower edge is part of tau.
      - Row counter_rate as for DR-15. The supply current with both changes is 40.6 uA at tt (the
        reviewer's current run) against the row's 100 uA.
+
+5. Review of the ring watchdog
+==============================
+
+The watchdog of the plan's section on the ring's reliability was built with a changed stall rule, and the
+core reset gained a gate for its restart (filca_reset_gate). One reviewer with the specification, the plan and
+the changed files of commit 1c29ae2 reviewed both in the same way. The reviewer ran its own Icarus benches of
+the decoder RTL, the start-up bench's restart case at tt and 1.1 V in, and the vco bench's circuit at 0, 0.3
+and 0.45 V in, all on the schematic. A restart case at 0.8 V in was stopped unfinished after 44 minutes, so
+whether the kickback can move the count on both CLK edges there is not known.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 6 24 34
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - Below the input range the bleed alone drives the ring, at 1.16 / 1.66 / 1.28 MHz at 0 V in and
+       1.17 / 1.75 / 1.81 MHz at 0.3 V in (ss_cold / tt / ff_hot). A steady ring at 1.50 MHz or less trips
+       the watchdog, so such an input restarts the ring every four samples, and DOUT reads 18, 0, 0, 0 in
+       turn at 1.16 MHz. Two samples of that ring add up to about 37 LSB against 30 to 32 LSB for the held
+       stall, so no threshold on the sum separates them with margin.
+     - medium
+     - Not fixed. Inside the input range the slowest ring runs at 3.21 MHz with CLK running (ss_cold, 51 LSB
+       a sample), far from the trip. Raising the bleed above 2 MHz at 0 V in at every corner, or a stall sign
+       that the kickback does not move, are the ways open.
+     - The reviewer's logic sweep (restart at 1.50 MHz and below, none from 1.55 MHz) and vco runs. Listed in
+       signoff/pending as watchdog_under_range, and stated in the datasheet.
+   * - R3-2
+     - A steady ring between 126.5 and 129.5 MHz trips the watchdog, because codes near -24 LSB modulo 2048
+       pass both tests, while the plan's budget for f at VIN = VDD is under 128 MHz.
+     - low
+     - No change. f at VDD is 104.20 / 80.83 / 106.85 MHz (vco bench, clean-clone CI run of commit 0d18025),
+       19.6 MHz below the trip, and the datasheet states the 126.5 MHz limit.
+     - The vco bench's f_vdd_mhz at every corner in CI, and the decoder bench's overrange_127MHz case.
+   * - R3-3
+     - The restart is high for exactly one sample period, the same 1 us as the minimum RST_N pulse, and
+       shorter RST_N pulses have not been run.
+     - low
+     - No change. The restart case passes at this width on transistors at every corner.
+     - Row watchdog_restart (start-up bench, three corners). Short RST_N pulses stay listed in
+       signoff/pending as reset_pulse_width.
+
+The reviewer confirmed the stall rule on codes (restarts for 24/8, 26/6, -8/-24, 16/16 and 0/0, none for
+24/25, 41/7 and 32/32), no restart while RST_N is low or fewer than two codes after its release, a restart every
+four samples in a persistent stall, a core reset that leaves exactly one wavefront, and the held stall
+restarted at tt and 1.1 V in (8 PHI edges in the stall, first right code 7.60 sample periods after it).
