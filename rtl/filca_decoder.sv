@@ -59,10 +59,12 @@ module filca_decoder (
   end
 
   // Stall watchdog
-  // A running ring advances at least 32 LSB per sample (2 MHz), 64 LSB over
-  // two. Two codes in a row, each within NEAR_LSB of zero and with a sum
-  // within STALL_LSB of zero, either way, mean the ring has stopped, so
-  // restart clears the ring and resets the counter for one sample period.
+  // Inside the input range the ring advances at least 32 LSB per sample
+  // (2 MHz), 64 LSB over two. Two codes in a row, each within NEAR_LSB of
+  // zero and with a sum within STALL_LSB of zero, either way, mean the ring
+  // has stopped, so restart clears the ring and resets the counter for one
+  // sample period. Below the input range the bleed alone runs the ring near
+  // 1.2 MHz, which this rule also restarts.
   // The sum is used because a held ring still moves the count by a pair of
   // PHI edges per sample, from the samplers' kickback, which gives codes near
   // 8 and 24 LSB in turn. RST_N holds the watchdog off.
