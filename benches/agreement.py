@@ -108,6 +108,7 @@ def main():
     print("difference " + " ".join(f"{d:+6.0f}" for d in difference))
     print(f"code_worst_lsb = {worst:.0f}")
     print(f"code_rms_lsb = {rms:.3f}")
+    print(f"input_lag_ns = {model.input_lag * 1e9:.3f}")
 
 
 if __name__ == "__main__":

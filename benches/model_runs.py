@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from filca import corner, raw, tau  # noqa: E402
+from filca import corner, ramp, raw, tau  # noqa: E402
 from filca.deck import run  # noqa: E402
 from counter_rate import APERTURE, seed_lines  # noqa: E402
 from vco_deck import BLOCK, COUNTED_PERIODS, MARGIN, POINTS_PER_PERIOD, SETTLE_PERIODS  # noqa: E402
@@ -207,6 +207,70 @@ def clocked_frequencies(folder, header, netlist, vdd, frequencies, inputs=CLOCKE
 
 
 # ----------------------------------------------------------------------------
+# Input lag
+# ----------------------------------------------------------------------------
+# The source resistor into the V-to-I's gate, the mirror and the ring's rail
+# each delay the frequency behind the input. A step of 60 mV around mid-scale,
+# through the same source, on the table's circuit, is fitted for a first-order
+# lag of the ring phase. The ring settles from its initial state before the step.
+LAG_LOW = 0.77
+LAG_HIGH = 0.83
+LAG_STEP = 800e-9
+LAG_RISE = 1e-9
+LAG_BEFORE = 400e-9
+LAG_AFTER = 1000e-9
+
+LAG_DECK = """Filca input lag, V-to-I, ring, level shifter and sampler loads
+.include {header}
+.include {netlist}
+.include {root}/spice/filca_ring.spice
+
+vdd      vdd  0    {vdd}
+iref     vdd  iref 10u
+vsrc     vs   0    pwl(0 {low} {step} {low} {edge} {high})
+xrsrc    vs   vin  0 sky130_fd_pr__res_high_po_0p35 l=9.2
+
+xvtoi    vin  iref vr  pbias vdd 0 filca_vtoi
+xring    p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 vr 0 0 filca_ring
+xshifter p0 n0 phi pbias vdd 0 filca_level_shifter
+
+* loads, samplers idle with ckb high
+""" + "".join(f"xdummy{k}  p{k} n{k} vdd 0 filca_shifter_dummy\n" for k in range(1, 8)) + "".join(
+    f"xsampler{k} p{k} n{k} vdd q{k} qb{k} vdd 0 filca_sampler\n" for k in range(8)) + """
+.ic v(p0)=0.7 v(p1)=0.7 v(p2)=0.7 v(p3)=0.7 v(p4)=0 v(p5)=0 v(p6)=0 v(p7)=0
+.ic v(n0)=0 v(n1)=0 v(n2)=0 v(n3)=0 v(n4)=0.7 v(n5)=0.7 v(n6)=0.7 v(n7)=0.7
+.options reltol=1e-4
+
+.save v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7)
+.save v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7)
+.control
+set num_threads=1
+tran {tstep} {stop} 0 {tstep}
+foreach k 0 1 2 3 4 5 6 7
+  let d$k = v(p$k) - v(n$k)
+end
+set filetype=binary
+write lag.raw d0 d1 d2 d3 d4 d5 d6 d7
+.endc
+.end
+"""
+
+
+def input_lag(folder, header, netlist, vdd, frequency):
+    """Lag (s) of the ring behind a 60 mV input step at mid-scale, f before and after (Hz), rms residual.
+
+    frequency, the table's at mid-scale, sets the time step.
+    """
+    text = LAG_DECK.format(header=header, netlist=netlist, root=ROOT, vdd=vdd, low=LAG_LOW, high=LAG_HIGH,
+                           step=f"{LAG_STEP:.4e}", edge=f"{LAG_STEP + LAG_RISE:.4e}",
+                           tstep=f"{1 / (STEPS_PER_PERIOD * frequency):.4e}", stop=f"{LAG_STEP + LAG_AFTER:.4e}")
+    run(folder, "lag", text)
+    data = raw.read(folder / "lag.raw")
+    events = ramp.ring_phase(data["time"], [data[f"d{k}"] for k in range(8)])
+    return corner.step_lag(events, LAG_STEP + 0.5 * LAG_RISE, LAG_BEFORE)
+
+
+# ----------------------------------------------------------------------------
 # Counter delay per Gray bit
 # ----------------------------------------------------------------------------
 # The count is seeded four below the step to 64, which toggles G6, and the
@@ -397,6 +461,8 @@ def corner_model(folder, inputs, say=print):
     ratio = np.polynomial.polynomial.polyfit(CLOCKED_INPUTS, np.array(clocked) / idle, len(CLOCKED_INPUTS) - 1)
     frequencies = corner.table(volts, frequencies * np.polynomial.polynomial.polyval(volts, ratio))[1]
     middle = float(np.interp(MIDDLE, volts, frequencies))
+    lag, lag_before, lag_after, lag_residual = input_lag(folder, header, netlist, vdd,
+                                                         float(np.interp(MIDDLE, volts, idle_table)))
     delays, transition, slope = counter_delays(folder, header, netlist, vdd, middle)
     input_rms, source, degeneration = vtoi_noise(folder, header, netlist, vdd, rail)
     stage_rms, switch = stage_noise(folder, header, netlist, vdd, rail, middle)
@@ -411,6 +477,7 @@ def corner_model(folder, inputs, say=print):
         aperture_phase=aperture,
         jitter_kappa=kappa,
         noise_density=density,
+        input_lag=lag,
     )
     say("V-to-f table (schematic blocks at the corner), samplers idle and the model's, clocked")
     factors = np.polynomial.polynomial.polyval(volts, ratio)
@@ -419,6 +486,8 @@ def corner_model(folder, inputs, say=print):
     say("clocked against idle at " + ", ".join(
         f"{v:g} V {c / 1e6:.4f} / {i / 1e6:.4f} MHz" for v, c, i in zip(CLOCKED_INPUTS, clocked, idle)))
     say(f"mid-scale rail {rail:.4f} V, ring current {current * 1e6:.3f} uA")
+    say(f"input lag {lag * 1e9:.2f} ns, {LAG_LOW:g} to {LAG_HIGH:g} V step, samplers idle, "
+        f"{lag_before / 1e6:.4f} to {lag_after / 1e6:.4f} MHz, fit residual {lag_residual:.3f} fine steps rms")
     say("counter delay per toggling Gray bit, G0 first: " + " ".join(f"{d * 1e9:.3f}" for d in delays) + " ns")
     say(f"count bits 10-90% transition, worst {transition * 1e9:.3f} ns; sampler aperture {aperture * 1e9:.2f} ns")
     say(f"poly resistor output noise, source {source:.3e} and degeneration {degeneration:.3e} V rms")
@@ -427,4 +496,5 @@ def corner_model(folder, inputs, say=print):
         "rail": rail, "current": current, "transition": transition, "slope": slope,
         "input_rms": input_rms, "stage_rms": stage_rms, "middle": middle,
         "idle": idle, "clocked": clocked, "volts": volts, "idle_table": idle_table,
+        "lag_residual": lag_residual,
     }

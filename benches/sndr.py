@@ -63,6 +63,7 @@ def main():
     for bit, delay in enumerate(model.tau):
         print(f"tau_g{bit}_ns = {delay * 1e9:.4f}")
     print(f"aperture_count_ns = {model.aperture_count * 1e9:.4f}")
+    print(f"input_lag_ns = {model.input_lag * 1e9:.3f}")
     print("noise figures below are estimates from .noise, not transient noise:")
     print(f"input_noise_estimate_uv = {extra['input_rms'] * 1e6:.3f}")
     print(f"noise_density_estimate_nv = {model.noise_density * 1e9:.2f}")

@@ -96,6 +96,56 @@ def sample_advance(time, differentials, ckb, threshold, first, period):
     return float(stop - start)
 
 
+def _lag_basis(since, lag):
+    rise = np.where(since > 0, since - lag * (1.0 - np.exp(-np.maximum(since, 0.0) / lag)), 0.0)
+    return np.column_stack([np.ones_like(since), since, rise])
+
+
+def _lag_residual(since, phase, lag):
+    basis = _lag_basis(since, lag)
+    coefficients = np.linalg.lstsq(basis, phase, rcond=None)[0]
+    return float(np.sum((basis @ coefficients - phase) ** 2)), coefficients
+
+
+def step_lag(events, step, before, shortest=0.1e-9):
+    """First-order lag (s) of the ring frequency behind an input step, and the frequencies before and after (Hz).
+
+    events are the ring's fine-step crossing times (ring_phase). The phase
+    from step - before onward is fitted by a line before the step and, after
+    it, by the line plus 16 df (s - lag (1 - exp(-s / lag))), s the time
+    since the step. The lag is searched on a log grid and refined by golden
+    section. Also returns the fit's rms residual in fine steps.
+    """
+    events = np.asarray(events, dtype=float)
+    if events.ndim != 1 or events.size < 2 or not np.all(np.isfinite(events)) or np.any(np.diff(events) < 0):
+        raise ValueError("crossing times must be finite and sorted")
+    phase = np.arange(events.size, dtype=float)
+    chosen = events >= step - before
+    since, phase = events[chosen] - step, phase[chosen]
+    if np.count_nonzero(since < 0) < 32 or np.count_nonzero(since > 0) < 64:
+        raise ValueError("too few crossings on either side of the step")
+    longest = since[-1] / 4
+
+    grid = np.geomspace(shortest, longest, 80)
+    errors = [_lag_residual(since, phase, lag)[0] for lag in grid]
+    best = int(np.argmin(errors))
+    if best in (0, grid.size - 1):
+        raise ValueError("the lag lies at the end of its search range")
+    low, high = np.log(grid[best - 1]), np.log(grid[best + 1])
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if _lag_residual(since, phase, math.exp(left))[0] < _lag_residual(since, phase, math.exp(right))[0]:
+            high = right
+        else:
+            low = left
+    lag = math.exp(0.5 * (low + high))
+    error, (_, slope, change) = _lag_residual(since, phase, lag)
+    if abs(change) < 1e-3 * abs(slope):
+        raise ValueError("the step barely moves the ring frequency")
+    return lag, slope / 16, (slope + change) / 16, math.sqrt(error / phase.size)
+
+
 def transition_times(time, signal, low, high):
     """Time from low to high (rising) or high to low (falling) at every full swing."""
     time = np.asarray(time, dtype=float)

@@ -23,6 +23,7 @@ class CornerModel:
     aperture_phase: float          # s
     jitter_kappa: float            # s/sqrt(s), estimate
     noise_density: float           # V/sqrt(Hz), estimate
+    input_lag: float = 0.0         # first-order lag of VIN before the table, s
 
 
 @dataclass
@@ -77,6 +78,7 @@ def parameter_text(model, seed, extra=None):
         "aperture_phase": model.aperture_phase,
         "jitter_kappa": model.jitter_kappa,
         "noise_density": model.noise_density,
+        "input_lag": model.input_lag,
     }
     scalars.update(extra or {})
     lines = [f"table {len(volts)}"]

@@ -34,6 +34,7 @@ module filca_model (
   real       aperture_phase;
   real       jitter_kappa;
   real       noise_density;
+  real       input_lag;
   longint    seed;
   real       stall_time;
   real       stall_phi_rate;
@@ -49,6 +50,7 @@ module filca_model (
   // State
   // --------------------------------------------------------------------------
   real        now;          // seconds
+  real        lagged;       // VIN after the input lag, at now
   real        theta;        // ring phase since the clear, fine steps
   int         count;        // stage-0 crossings since the clear
   logic [7:0] settled;      // counter outputs with every due toggle applied
@@ -115,6 +117,43 @@ module filca_model (
     return interpolate(table_v, table_f, v);
   endfunction
 
+  // Area under the lagged input from t0 to t1, over which VIN is linear, and the
+  // lagged input moved to t1. The lag is solved exactly on the segment.
+  function automatic real lag_segment(real t0, real t1);
+    real h, start, stop, slope, offset, decay, area;
+    h = t1 - t0;
+    start = vin(t0);
+    stop = vin(t1);
+    slope = (stop - start) / h;
+    offset = lagged - start + slope * input_lag;
+    decay = $exp(-h / input_lag);
+    area = (start + 0.5 * slope * h - slope * input_lag) * h + offset * input_lag * (1.0 - decay);
+    lagged = stop - slope * input_lag + offset * decay;
+    return area;
+  endfunction
+
+  // Mean input over the next h seconds, which moves the lagged input to now + h.
+  // A PWL corner inside the step splits it, so that a fast edge is not spread
+  // over the whole step.
+  function automatic real follow(real h);
+    real t0, area;
+    if (input_lag <= 0.0) return vin(now + 0.5 * h);
+    t0 = now;
+    area = 0.0;
+    if (stimulus_kind == "pwl")
+      foreach (pwl_t[i])
+        if (pwl_t[i] > t0 && pwl_t[i] < now + h) begin
+          area = area + lag_segment(t0, pwl_t[i]);
+          t0 = pwl_t[i];
+        end
+    area = area + lag_segment(t0, now + h);
+    return area / h;
+  endfunction
+
+  function automatic real present_input(real t);
+    return (input_lag > 0.0) ? lagged : vin(t);
+  endfunction
+
   // --------------------------------------------------------------------------
   // Counter
   // --------------------------------------------------------------------------
@@ -147,10 +186,9 @@ module filca_model (
   // --------------------------------------------------------------------------
   // The ring never runs backwards, so a jitter draw that would reverse a
   // sub-step is cut to zero advance.
-  function automatic void run_step(real h);
-    real v, f, advance, first, t0;
+  function automatic void run_step(real h, real v);
+    real f, advance, first, t0;
     t0 = now;
-    v = vin(t0 + 0.5 * h);
     if (noise_density > 0.0) v = v + noise_density * $sqrt(0.5 / h) * gauss(noise_state);
     f = frequency(v);
     advance = FINE_STEPS * f * h;
@@ -175,7 +213,7 @@ module filca_model (
   endfunction
 
   function automatic void advance_to(real t);
-    real grid_next, t_next;
+    real grid_next, t_next, v;
     while (now < t) begin
       grid_next = SUB_STEP * ($floor(now / SUB_STEP + 1.0e-6) + 1.0);
       t_next = (grid_next < t) ? grid_next : t;
@@ -185,8 +223,9 @@ module filca_model (
         stalled = 1'b1;
         phi_next = now + ((stall_phi_rate > 0.0) ? 1.0 / stall_phi_rate : NEVER);
       end
+      v = follow(t_next - now);
       if (stalled) run_stalled(t_next);
-      else if (!held) run_step(t_next - now);
+      else if (!held) run_step(t_next - now, v);
       now = t_next;
     end
   endfunction
@@ -242,7 +281,7 @@ module filca_model (
     // ideal phase bits, and stage crossings inside the aperture
     for (int k = 0; k < 8; k++) ideal_bits[k] = stage_bit(theta, k);
     sampled_bits = ideal_bits;
-    f = frequency(vin(ts));
+    f = frequency(present_input(ts));
     if (!held && !stalled && f > 0.0) begin
       step_time = 1.0 / (FINE_STEPS * f);
 
@@ -302,6 +341,7 @@ module filca_model (
           "aperture_phase": aperture_phase = value;
           "jitter_kappa":   jitter_kappa = value;
           "noise_density":  noise_density = value;
+          "input_lag":      input_lag = value;
           "stall_time":     stall_time = value;
           "stall_phi_rate": stall_phi_rate = value;
           default:          fail({"unknown parameter ", key});
@@ -340,6 +380,7 @@ module filca_model (
     aperture_phase = 0.0;
     jitter_kappa = 0.0;
     noise_density = 0.0;
+    input_lag = 0.0;
     seed = 1;
     stall_time = NEVER;
     stall_phi_rate = 0.0;
@@ -358,6 +399,7 @@ module filca_model (
     void'(mix(bubble_state));
 
     now = 0.0;
+    lagged = vin(0.0);
     held = 1'b1;
     stalled = 1'b0;
     stall_done = 1'b0;

@@ -106,3 +106,38 @@ def test_sample_advance_of_an_ideal_ring():
         corner.sample_advance(time, differentials, ckb, 0.9, 1.6e-6, 1e-6)
     with pytest.raises(ValueError):
         corner.sample_advance(time, differentials, np.full(time.size, 1.8), 0.9, 1.1e-6, 1e-6)
+
+
+def lag_events(lag, before=30e6, after=34e6, step=600e-9, stop=1.6e-6):
+    # fine-step crossing times of a ring whose frequency follows a lagged step
+    time = np.linspace(0.0, stop, 400001)
+    since = np.maximum(time - step, 0.0)
+    phase = 16 * (before * time + (after - before) * (since - lag * (1 - np.exp(-since / lag))))
+    return np.interp(np.arange(1, np.floor(phase[-1])), phase, time)
+
+
+@pytest.mark.parametrize("lag", [20e-9, 45e-9, 90e-9])
+def test_step_lag_recovers_a_known_lag(lag):
+    found, before, after, residual = corner.step_lag(lag_events(lag), 600e-9, 400e-9)
+    assert found == pytest.approx(lag, rel=0.01)
+    assert before == pytest.approx(30e6, rel=1e-4)
+    assert after == pytest.approx(34e6, rel=1e-4)
+    assert residual < 0.01
+
+
+def test_step_lag_of_a_falling_step():
+    found, before, after, _ = corner.step_lag(lag_events(40e-9, 34e6, 30e6), 600e-9, 400e-9)
+    assert found == pytest.approx(40e-9, rel=0.01)
+    assert before > after
+
+
+def test_step_lag_refuses_bad_records():
+    events = lag_events(40e-9)
+    with pytest.raises(ValueError):
+        corner.step_lag(events[::-1], 600e-9, 400e-9)
+    with pytest.raises(ValueError):
+        corner.step_lag(events[events < 620e-9], 600e-9, 400e-9)
+    with pytest.raises(ValueError):
+        corner.step_lag(np.where(events > 1e-6, np.nan, events), 600e-9, 400e-9)
+    with pytest.raises(ValueError):
+        corner.step_lag(lag_events(40e-9, 30e6, 30e6), 600e-9, 400e-9)

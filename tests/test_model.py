@@ -136,3 +136,32 @@ def test_bad_parameters_are_refused():
         model.parameter_text(flat(1e6, noise=float("nan")), 1)
     with pytest.raises(ValueError):
         model.stimulus_text(model.Pwl([0.0, 0.0], [0.5, 0.6]))
+
+
+def test_input_lag_trails_a_step_by_its_time_constant(tmp_path):
+    # 100 MHz/V and a 0.1 V step leave 16 x 1e8 x 0.1 x lag fine steps behind
+    step = model.Pwl([0.0, 5.0e-6, 5.01e-6], [0.5, 0.5, 0.6])
+    table = model.CornerModel([0.0, 2.0], [0.0, 200e6], FLAT_TAU, 0.0, 0.0, 0.0, 0.0)
+    prompt = model.run(table, step, 12, 1, tmp_path / "none")
+    for lag in (50e-9, 100e-9):
+        table.input_lag = lag
+        late = model.run(table, step, 12, 1, tmp_path / f"lag{lag:g}")
+        assert np.allclose(late.phase[:5], prompt.phase[:5], atol=1e-6)
+        assert np.allclose(prompt.phase[7:] - late.phase[7:], 16 * 1e8 * 0.1 * lag, rtol=2e-3)
+
+
+def test_input_lag_delays_a_ramp(tmp_path):
+    # a lag on a ramp is a delay once settled, which lowers each code by 16 k s lag T
+    table = model.CornerModel([0.0, 2.0], [0.0, 200e6], FLAT_TAU, 0.0, 0.0, 0.0, 0.0, input_lag=80e-9)
+    ramp = model.Pwl([0.0, 20e-6], [0.1, 1.0])
+    late = model.run(table, ramp, 20, 1, tmp_path)
+    table.input_lag = 0.0
+    prompt = model.run(table, ramp, 20, 1, tmp_path / "none")
+    drop = 16 * 1e8 * (0.9 / 20e-6) * 80e-9 * SAMPLE
+    assert np.allclose(np.diff(prompt.phase)[2:] - np.diff(late.phase)[2:], drop, rtol=1e-3)
+
+
+def test_a_negative_input_lag_is_refused():
+    table = model.CornerModel([0.0, 2.0], [0.0, 200e6], FLAT_TAU, 0.0, 0.0, 0.0, 0.0, input_lag=-1e-9)
+    with pytest.raises(ValueError):
+        model.parameter_text(table, 1)
