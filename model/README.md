@@ -20,6 +20,11 @@ At each rising CLK edge the phase bits and the Gray bits are sampled. A phase bi
 within aperture_phase / 2 of the edge takes a seeded random value, and so does a Gray bit whose transition lies
 within aperture_count / 2 of it.
 
+With input_lag set, VIN passes through a first-order lag of that time constant before the table, and each
+sub-step uses the mean of the lagged input over it. The lag is solved exactly with VIN linear between the
+sub-step's ends and the PWL corners inside it, and it runs through resets and stalls too. A lag of zero (the
+default) reads VIN at the middle of each sub-step.
+
 While RST_N is low or the decoder's restart is high, the phase is held at 3.5 fine steps (between the crossings
 of stages 3 and 4, so the count of zero agrees with s0) and the count is held at zero. The ring starts from
 that state when both are released.
@@ -45,6 +50,7 @@ The binary reads two text files, named by plusargs, that filca/model.py writes. 
 | `tau t0 ... t7` | counter delay in s for each toggling Gray bit, bit 0 first |
 | `aperture_count a`, `aperture_phase a` | sampler apertures, s |
 | `jitter_kappa k`, `noise_density n` | estimates, as in section 2 |
+| `input_lag t` | time constant of the lag on VIN, s, 0 for none |
 | `seed n` | seed of the three random streams (jitter, noise, sampled bits) |
 | `stall_time t` | the ring stops at t (s), or at the release if t falls in a reset, until the next clear, with the count frozen |
 | `stall_phi_rate r` | PHI edges per second counted during the stall (the shifter oscillation of design review finding DR-14) |
