@@ -45,14 +45,14 @@ exactly one wavefront. A shorter pulse can leave the clear half done (see the re
 
 ## 3. Results
 
-The figures below come from the clean-clone CI run of commit 0d18025 (`bash .ci/run`, 8 cores), except where
-a note says otherwise. The counter front (steering network, G0, G1, G6 and G7) is drawn, and every bench that
+The figures below come from the clean-clone CI run of commit a26a30c (`bash .ci/run`, 8 cores), except where
+a note says otherwise. The datasheet (doc/datasheet.rst) gives every row with its margin and source. The counter front (steering network, G0, G1, G6 and G7) is drawn, and every bench that
 holds it simulated its extracted netlist, marked (x). Every other block is simulated from its schematic.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | coarse_errors (eight-sample ramp) (x) | 0 | 0 | 0 | 0 | met |
-| conversion_error (ramp, worst code) (x) | at most 2 LSB | 0.617 LSB | 0.563 LSB | 0.619 LSB | met |
+| conversion_error (ramp, worst code) (x) | at most 2 LSB | 0.643 LSB | 0.567 LSB | 0.634 LSB | met |
 | supply_current (0.8 V) (x) | at most 100 uA | 40.61 uA | | | met |
 | vco_min_input (0.5 V) | 2 to 12 MHz | 7.41 MHz | 3.56 MHz | 10.69 MHz | met |
 | vco_max_input (1.1 V) | 50 to 120 MHz | 63.28 MHz | 60.05 MHz | 62.27 MHz | met |
@@ -69,7 +69,12 @@ holds it simulated its extracted netlist, marked (x). Every other block is simul
 | sampler_decisions (own row) | 0 | 0 | 0 | 0 | met |
 | sampler_held_in_ramp (own row) (x) | 0 edges | 0 | 0 | 0 | met |
 | counter_front_sequence (front alone, own row, signoff/counter_front.toml) (x) | 0 | 0 | 0 | 0 | met |
-| sndr, model_agreement, decoder rows | | | | | not built, pending |
+| sndr (model, -6 dBFS 2 kHz sine, 10 kHz) | at least 46 dB | 57.71 dB | 49.27 dB | 55.33 dB | met |
+| sndr_56 (stretch) | at least 56 dB | 57.71 dB | 49.27 dB | 55.33 dB | missed at ss_cold and ff_hot |
+| model_agreement (ramp, rms) (x) | at most 3 LSB | 2.000 LSB | | | met |
+| watchdog_restart (held P = N stall, own row) (x) | at most 8 sample periods | 7.60 | 7.60 | 7.60 | met |
+| decoder_bench / decoder_reset | 0 failures / 0 unknown bits | 0 / 0 | | | met |
+| decoder_setup_slack / decoder_hold_slack / decoder_route | at least 0 ns / 0 ns / at most 0 | 393.06 ns / 0.0975 ns / 0 | | | met |
 
 counter_rate's window is 3.22 to 3.41 ns, and the shifter took 1.60 to 1.94 ns of it. The drawn front's
 devices are twice the size that the logic tables ask for, because of its wiring, as the note on counter_rate

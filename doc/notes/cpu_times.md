@@ -10,6 +10,7 @@ idle 8-core machine, under `/usr/bin/time -v bash .ci/run`. The figures are give
 | commit 0ccb8d7, that row listed | 23.5 min | 9372 + 81 s = 157.5 CPU-minutes | exit 0, counter_front PASS, filca OPEN |
 | commit 0d18025, doubled front and boost latch | 27.0 min | 11258 + 93 s = 189.2 CPU-minutes | exit 0, counter_front PASS, filca OPEN with counter_rate and phi_lowest_input met |
 | commit afb61c8, comments only changed since | 28.1 min | 11558 + 95 s = 194.2 CPU-minutes | exit 0, same verdicts and figures |
+| commit a26a30c, model, sndr, agreement, decoder benches and flow, watchdog case, two more faults | 57.9 min | 15287 + 113 s = 256.7 CPU-minutes | exit 0, counter_front PASS, filca PASS |
 
 The wall time meets the plan's aim of 30 minutes on 8 cores. The summed CPU time of the same benches moved
 by 39 CPU-minutes between runs, and four of the five runs miss the plan's 180 CPU-minutes, which a two-core machine would need to finish inside CI's 120 minutes, and stands in
@@ -38,3 +39,10 @@ per corner (clean-clone CI of commit 09dc443) to about 23, with the drawn front'
 in the circuit and more runs sharing the cores. The vco bench's tighter reltol, which its repeatability
 needs, costs about 5 minutes per corner. The ramp and the start-up bench are where the next cut has to come
 from.
+
+In the run of commit a26a30c the agreement bench ran last and alone: its own eight-sample transistor ramp at tt
+and its block runs (table, clocked runs, counter, noise and the input-lag step) run in series inside one
+command, about 27 minutes, and began only once the ramp benches had freed their cores. The sndr bench takes
+13 to 14 minutes per corner, the start-up bench gained the watchdog restart case (a whole-circuit run of 8.7 us
+per corner), and the two new faults rerun the vco bench at three corners and the decoder bench. The wall time
+and the CPU time both miss the plan's aims, and no cut has been made yet.
