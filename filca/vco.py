@@ -2,12 +2,12 @@
 # vco.py                    V-to-f harmonics from a cubic fit
 # ============================================================================
 import math
-import re
 
 import numpy as np
 
+from filca.corner import figures
+
 WINDOW = [f"f_w{index}_mhz" for index in range(9)]
-LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
 def harmonics(vin, f, center=0.8, amplitude=0.15):
@@ -34,27 +34,13 @@ def window_points(text, center=0.8, amplitude=0.15):
 
     Raises on a missing, repeated or unreadable value.
     """
-    found = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if not match or match.group(1) not in WINDOW:
-            continue
-        name, value = match.groups()
-        if name in found:
-            raise ValueError(f"{name} printed twice")
-        try:
-            number = float(value)
-        except ValueError:
-            raise ValueError(f"{name} is not a number: {value}") from None
-        if not math.isfinite(number) or number <= 0:
+    values = figures(text, WINDOW)
+    for name, value in zip(WINDOW, values):
+        if value <= 0:
             raise ValueError(f"{name} is not a frequency: {value}")
-        found[name] = number
-    missing = [name for name in WINDOW if name not in found]
-    if missing:
-        raise ValueError(f"missing {', '.join(missing)}")
     step = 2 * amplitude / (len(WINDOW) - 1)
     vin = [center - amplitude + step * index for index in range(len(WINDOW))]
-    return vin, [found[name] for name in WINDOW]
+    return vin, values
 
 
 def sndr_estimate(vin, f, center=0.8, amplitude=0.15, samples=16384, rate=1e6, band=10e3, steps=16, tone=2e3):
