@@ -31,6 +31,15 @@ MIDDLE = 0.8
 BAND = 10e3
 RECORD_BIN = 1e6 / 16384       # lowest frequency that the SNDR record resolves
 
+# Dummies, idle samplers and one wavefront, shared by the table and lag decks
+IDLE_LOADS = """* loads, samplers idle with ckb high
+""" + "".join(f"xdummy{k}  p{k} n{k} vdd 0 filca_shifter_dummy\n" for k in range(1, 8)) + "".join(
+    f"xsampler{k} p{k} n{k} vdd q{k} qb{k} vdd 0 filca_sampler\n" for k in range(8)) + """
+.ic v(p0)=0.7 v(p1)=0.7 v(p2)=0.7 v(p3)=0.7 v(p4)=0 v(p5)=0 v(p6)=0 v(p7)=0
+.ic v(n0)=0 v(n1)=0 v(n2)=0 v(n3)=0 v(n4)=0.7 v(n5)=0.7 v(n6)=0.7 v(n7)=0.7
+.options reltol=1e-4
+"""
+
 TABLE_HEADER = """Filca V-to-f table, V-to-I, ring, level shifter and sampler loads
 .include {header}
 .include {netlist}
@@ -47,13 +56,7 @@ vitop    top  vr   0
 xring    p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 vr 0 0 filca_ring
 xshifter p0 n0 phi pbias vdd 0 filca_level_shifter
 
-* loads, samplers idle with ckb high
-""" + "".join(f"xdummy{k}  p{k} n{k} vdd 0 filca_shifter_dummy\n" for k in range(1, 8)) + "".join(
-    f"xsampler{k} p{k} n{k} vdd q{k} qb{k} vdd 0 filca_sampler\n" for k in range(8)) + """
-.ic v(p0)=0.7 v(p1)=0.7 v(p2)=0.7 v(p3)=0.7 v(p4)=0 v(p5)=0 v(p6)=0 v(p7)=0
-.ic v(n0)=0 v(n1)=0 v(n2)=0 v(n3)=0 v(n4)=0.7 v(n5)=0.7 v(n6)=0.7 v(n7)=0.7
-.options reltol=1e-4
-
+""" + IDLE_LOADS + """
 .control
 set num_threads=1
 save phi vdd vr i(vitop)
@@ -234,13 +237,7 @@ xvtoi    vin  iref vr  pbias vdd 0 filca_vtoi
 xring    p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 vr 0 0 filca_ring
 xshifter p0 n0 phi pbias vdd 0 filca_level_shifter
 
-* loads, samplers idle with ckb high
-""" + "".join(f"xdummy{k}  p{k} n{k} vdd 0 filca_shifter_dummy\n" for k in range(1, 8)) + "".join(
-    f"xsampler{k} p{k} n{k} vdd q{k} qb{k} vdd 0 filca_sampler\n" for k in range(8)) + """
-.ic v(p0)=0.7 v(p1)=0.7 v(p2)=0.7 v(p3)=0.7 v(p4)=0 v(p5)=0 v(p6)=0 v(p7)=0
-.ic v(n0)=0 v(n1)=0 v(n2)=0 v(n3)=0 v(n4)=0.7 v(n5)=0.7 v(n6)=0.7 v(n7)=0.7
-.options reltol=1e-4
-
+""" + IDLE_LOADS + """
 .save v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7)
 .save v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7)
 .control
