@@ -201,7 +201,7 @@ front's area (its layout's extraction). Section 5 gives every row with its margi
      -
      - uA
      - transistors, extracted front
-   * - Input-referred noise in 10 kHz (estimate from .noise)
+   * - Input-referred noise from 61 Hz to 10 kHz (estimate from .noise)
      - 14.52
      - 15.35
      - 16.30
@@ -242,9 +242,9 @@ The ring runs 7.7 to 9.3% slower while the samplers evaluate during the CLK-high
 idle, because their input pairs load every ring node. The vco bench, which judges the frequency rows, holds the
 samplers idle, so its figures (section 5) are that much higher than the ring's frequency in operation given
 above (note on the sampler clock load). Noise and jitter are estimates, because ngspice's devices are silent in
-a transient: the V-to-I's input-referred noise comes from .noise of the V-to-I at 0.8 V into its rail, and the
-ring's jitter from .noise of one ring stage at its switching point, over the stage-0 slope. Both are seeded
-random terms of the model.
+a transient: the V-to-I's input-referred noise comes from .noise of the V-to-I at 0.8 V into its rail, integrated
+from 61 Hz to 10 kHz, and the ring's jitter from .noise of one ring stage at its switching point, over the
+stage-0 slope. Both are seeded random terms of the model.
 
 5. Sign-off rows
 ================
@@ -310,7 +310,9 @@ a PHI would hide a stall from the watchdog. That case stands in signoff/pending.
 ---------
 
 A reset pulse shorter than 1 us can leave the ring's clear half done. Pulses of 30, 100 and 300 ns have not been
-simulated, and stand in signoff/pending as reset_pulse_width.
+simulated, and stand in signoff/pending as reset_pulse_width. Without RST_N, a counter state whose parity
+disagrees with PHI counts down until the count passes a multiple of 64, for up to 32 ring periods, and the
+watchdog does not detect it.
 
 7. Supply sensitivity
 =====================

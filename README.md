@@ -61,7 +61,7 @@ holds it simulated its extracted netlist, marked (x). Every other block is simul
 | SNDR from the static V-to-f curve (estimate, unjudged) | 46 dB (row, model) | 59.15 dB | 54.37 dB | 60.41 dB | estimate |
 | counter_rate (120 MHz, 1.5 V, -20 and 85 C, 8 samples) (x) | 0 decode errors | | 0 in all 16 runs, tau 2.80 to 3.06 ns | | met |
 | phi_lowest_input (0.45 V in, 8 samples, own row) (x) | 0 edges | 0 | 0 | 0 | met |
-| startup (worst of eight seeded states at each input) (x) | at most 8 periods | 0.665 | 0.690 | 0.091 | met |
+| startup (worst of eight seeded states at each input, each followed by a 1 us RST_N pulse) (x) | at most 8 periods | 0.665 | 0.690 | 0.091 | met |
 | power_up (P = N and VDD ramp, own row) (x) | at most 8 periods | 0.666 | 0.688 | 0.088 | met |
 | wave_decay (three and five waves, own row) (x) | at most 8 periods | 0.985 | 1.039 | 0.927 | met |
 | counter_sequence (counter alone, own row) (x) | 0 | 0 | 0 | 0 | met |
