@@ -50,12 +50,13 @@ WELL_CAP_W, WELL_CAP_L = 5.9, 5.9
 # Current mirrors
 # ----------------------------------------------------------------------------
 REFERENCE_W, REFERENCE_L = 8.0, 2.0
-DIODE_W, DIODE_L = 14.0, 2.0
-COPY_W, COPY_L = 0.6, 2.0       # narrow: lower threshold, gain falls as VSG rises
 # The input device's current at 1.1 V falls by 17% from -20 to 85 C at ss,
-# so the range's top end is ss at 85 C and 1.5 V. The copies centre it and
-# f at 0.5 V on ff_hot between their limits, each about 4% inside.
-COPIES = 52
+# so the range's top end is ss at 85 C and 1.5 V. The diode's width sets the
+# gain there. It also sets the level shifter's starve currents, so ring and
+# shifter keep their ratio, which more copies would raise.
+DIODE_W, DIODE_L = 13.0, 2.0
+COPY_W, COPY_L = 0.6, 2.0       # narrow: lower threshold, gain falls as VSG rises
+COPIES = 48
 LIMITER_W, LIMITER_L = 2.0, 1.0
 
 

@@ -18,12 +18,14 @@ xwell     vdd    src    sky130_fd_pr__cap_mim_m3_1   w=5.9   l=5.9  ; stands for
 xrdeg     src    vss    vss    sky130_fd_pr__res_high_po    w=0.35  l=11   ; about 10 kOhm at tt
 
 * mirror, diode and output copies
-* Fifty-two narrow, long copies over a wide, long diode. The kit gives
+* Forty-eight narrow, long copies over a wide, long diode. The kit gives
 * narrow pfet_01v8_lvt a lower threshold, most at low VSG and cold, so the
 * gain falls across the window and offsets the input device's cubic.
-* The count sets the gain so that f at 1.1 V on ss at 85 C and 1.5 V and
-* f at 0.5 V on ff_hot sit about equally far inside their limits.
-xpdiode   pbias  pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=14    l=2    ad=4.06   as=4.06   pd=28.58  ps=28.58  ; wide and long, so its threshold sits above the copies'
+* The diode's width sets the gain, which must keep f at 1.1 V above 50 MHz
+* on ss at 85 C and 1.5 V. It is narrowed rather than copies added, because
+* it scales the level shifter's starve devices with the ring, and a ring fed
+* harder than its shifter let PHI run freely in a held P = N stall at ss.
+xpdiode   pbias  pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=13    l=2    ad=3.77   as=3.77   pd=26.58  ps=26.58  ; wide and long, so its threshold sits above the copies'
 xpout0    vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
 xpout1    vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
 xpout2    vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
@@ -72,10 +74,6 @@ xpout44   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2  
 xpout45   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
 xpout46   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
 xpout47   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
-xpout48   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
-xpout49   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
-xpout50   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
-xpout51   vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
 
 * ceiling
 xpceil    vlim   vlim   vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=2     l=1    ad=0.58   as=0.58   pd=4.58   ps=4.58   ; diode of the limiter

@@ -3,15 +3,16 @@
 ## 1. Design
 
 The input voltage drives one nfet_01v8_lvt (W/L 6/20 um, one finger, body on source in an isolated p-well
-inside a deep n-well) degenerated to ground by a res_high_po of 0.35 x 11 um (about 10 kOhm at tt). The
-well's junction to the deep n-well loads the source (about 74 fF at tt, see the note on the deep n-well
-junction). The drain current, plus a bleed mirrored from IREF, flows into a pfet_01v8_lvt diode of 14/2 um.
-Forty-eight pfet_01v8_lvt copies of 0.6/2 um feed the ring rail. The kit gives narrow pfet_01v8_lvt a lower
-threshold, most at low VSG and in the cold, so the mirror's gain falls across the window and falls most at
-ss_cold, where the input device expands most. The diode and its copies share a source node fed from vdd
-through a pfet_01v8_lvt limiter thirty times the width of a diode carrying 4 uA from IREF. The ring stage
-uses regular-threshold nfet_01v8 inverter NMOS (2/0.5 um), which raise VR and put the ring's compression step
-inside the window at ss_cold, with pfet_01v8_lvt inverter PMOS (4/0.5 um) and a weak cross-coupled latch.
+inside a deep n-well) degenerated to ground by a res_high_po of 0.35 x 11 um (about 10 kOhm at tt). The well's
+junction to the deep n-well loads the source (about 74 fF at tt, see the note on the deep n-well junction). The
+drain current, plus a bleed mirrored from IREF, flows into a pfet_01v8_lvt diode of 13/2 um. Forty-eight
+pfet_01v8_lvt copies of 0.6/2 um feed the ring rail. The kit gives narrow pfet_01v8_lvt a lower threshold, most
+at low VSG and in the cold, so the mirror's gain falls across the window and falls most at ss_cold, where the
+input device expands most. The diode's width sets the mirror's gain, and with it the top of the range, f at
+1.1 V on ss at 85 C and 1.5 V (note on the VCO range at heat). The diode and its copies share a source node fed
+from vdd through a pfet_01v8_lvt limiter thirty times the width of a diode carrying 4 uA from IREF. The ring
+stage uses regular-threshold nfet_01v8 inverter NMOS (2/0.5 um), which raise VR and put the ring's compression
+step inside the window at ss_cold, with pfet_01v8_lvt inverter PMOS (4/0.5 um) and a weak cross-coupled latch.
 
 The chosen values are listed below. sizing/size_vtoi.py and sizing/size_ring.py hold them.
 
@@ -20,8 +21,8 @@ The chosen values are listed below. sizing/size_vtoi.py and sizing/size_ring.py 
 | input device | nfet_01v8_lvt, W 6 um, L 20 um, one finger |
 | isolated p-well | 10 x 24.58 um drawn (245.8 um2, 69.2 um) |
 | degeneration | res_high_po, W 0.35 um, L 11 um |
-| bleed | nfet_01v8 W 0.42 um, L 20 um from the 10 uA diode |
-| mirror | diode 14/2 um, forty-eight copies of 0.6/2 um, pfet_01v8_lvt |
+| bleed | two nfet_01v8 of W 0.42 um, L 9 um in series from the 10 uA diode |
+| mirror | diode 13/2 um, forty-eight copies of 0.6/2 um, pfet_01v8_lvt |
 | ceiling | pfet_01v8_lvt limiter 60/1 um over a 2/1 um diode carrying 4 uA |
 | ring inverters | nfet_01v8 2/0.5 um, pfet_01v8_lvt 4/0.5 um |
 | ring latch | nfet_01v8_lvt 0.42/1.5 um, pfet_01v8_lvt 0.42/0.5 um |
@@ -29,7 +30,8 @@ The chosen values are listed below. sizing/size_vtoi.py and sizing/size_ring.py 
 ## 2. Checks
 
 Every check of the plan is listed here at each corner. The figures come from the vco testbench on a copy of
-commit 7e0349a, which holds the sizes of section 1 (`signoff sim signoff/filca.toml vco --corner C -j 1`,
+commit 7e0349a, which held the sizes of section 1 with a 14/2 um diode and one 0.42/20 bleed
+(`signoff sim signoff/filca.toml vco --corner C -j 1`,
 schematic), with the bench counting sixteen periods after twelve at reltol 1e-4. The ITOP ratio comes from
 sizing/sweep_vtoi.py (rail held at 0.7 V) on the same sizes.
 
@@ -150,25 +152,30 @@ the base). tt was not run.
 ### 4.3 Overrange and the shifter's mirror unit
 
 f at VDD lies above f at 1.1 V at every corner (section 2). Between the two, ITOP rises monotonically from
-1.0 V to VDD at every corner with the rail held at 0.8 V or 1.0 V (a DC sweep of filca_vtoi alone in 10 mV
-steps, with the header of sizing/spice.py, on the sizes of section 1): from 27.9 to 56.0 uA at tt, 25.9 to
-38.7 uA at ss_cold and 29.6 to 62.6 uA at ff_hot with the rail at 0.8 V, the smallest step being 0.032 uA. The ring is
-monotonic in ITOP (sizing/tables/ring_*.csv), so an overrange input never reads below full scale. The
-frequencies between 1.1 V and VDD were not simulated on the whole testbench.
+1.0 V to VDD at every corner with the rail held at 0.8 V or 1.0 V (a DC sweep of filca_vtoi alone in 10 mV steps,
+with the header of sizing/spice.py, on the sizes of section 1): from 24.0 to 57.9 uA at tt, 21.9 to 40.6 uA at
+ss_cold and 25.8 to 64.2 uA at ff_hot with the rail at 0.8 V, the smallest step being 0.004 uA (ff_hot, rail at
+1.0 V, where the ceiling flattens ITOP near VDD). The ring is monotonic in ITOP (sizing/tables/ring_*.csv), so
+an overrange input never reads below full scale. The frequencies between 1.1 V and VDD were not simulated on
+the whole testbench.
 
 The level shifter's starve devices (pfet_01v8_lvt 6/1 um from vdd at pbias) no longer copy a fixed share of
-ITOP. In the same DC sweep with the rail at 0.7 V, one 6/1 device carries 0.25 to 0.26 of ITOP at 0.5 V
-(0.24 / 0.55 / 0.99 uA at ss_cold / tt / ff_hot, close to the unit currents of design review finding DR-10),
-about 0.43 at 0.8 V and 0.60 to 0.65 at 1.1 V (up to 17.8 uA), where a unit used to carry about 0.31 at every
-input. The shifter is sized elsewhere, so this is reported rather than changed. The shifter's loads are
-starved by a quarter of that device (1.5/1) and its boost is fed by two (12/1). In the integrated circuit the
-shifter meets phi_lowest_input at every corner and counter_rate with the schematic front (README, results).
+ITOP. In a DC sweep of the sizes of section 2 (a 14/2 um diode) with the rail at 0.7 V, one 6/1 device carried
+0.25 to 0.26 of ITOP at 0.5 V (0.24 / 0.55 / 0.99 uA at ss_cold / tt / ff_hot, close to the unit currents of
+design review finding DR-10), about 0.43 at 0.8 V and 0.60 to 0.65 at 1.1 V (up to 17.8 uA), where a unit used
+to carry about 0.31 at every input. A DC run of the same form on the circuit before and after the diode was
+narrowed to 13 um, with a 6/1 device held at 0.7 V, gave unit currents 7 to 9% higher after it and shares
+within 2% of those before it (0.28 at 0.5 V, 0.45 to 0.48 at 0.8 V and 0.63 to 0.69 at 1.1 V). The shifter is
+sized elsewhere, so this is reported rather than changed. The shifter's loads are starved by a quarter of that
+device (1.5/1) and its boost is fed by two (12/1). In the integrated circuit the shifter meets phi_lowest_input
+at every corner and counter_rate with the schematic front (README, results).
 
 ### 4.4 Integrated circuit
 
 After the linearity, level-shifter and drawn-front branches were merged, the bleed was split into two 0.42/9
 segments (the note on the bleed at the kit's longest length), and the shifter's input pair and its dummies
-load the ring at 2.5/0.15. The vco bench on that circuit (`signoff sim signoff/filca.toml vco --corner
+load the ring at 2.5/0.15. The vco bench on that circuit, with a 14/2 um diode (`signoff sim
+signoff/filca.toml vco --corner
 tt,ss_cold,ff_hot -j 2`, commit 6c79fc5, schematic) gave the figures below.
 
 | Corner | f at 0.5 / 1.1 V / VDD (MHz) | HD2 (dBc) | HD3 (dBc) | SNDR estimate (dB) |
