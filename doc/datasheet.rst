@@ -220,9 +220,9 @@ front's area (its layout's extraction). Section 5 gives every row with its margi
      - ns
      - transistors, extracted front (sndr bench's counter run)
    * - Supply sensitivity at 0.8 V in, referred to the input
-     - 22.1
-     - 22.1
-     - 22.2
+     - 21.7
+     - 21.8
+     - 21.9
      - mV/V
      - transistors, schematic (section 7)
    * - Drawn counter front area
@@ -317,11 +317,11 @@ watchdog does not detect it.
 7. Supply sensitivity
 =====================
 
-The ring is fed by the PMOS mirror from one rail node, so its frequency follows the V-to-I's current rather than
-the battery. The vco bench at 0.8 V in, with VDD at 1.5 and 1.95 V and each process corner at its own
-temperature, gave the figures below (`signoff sim signoff/filca.toml vco --corner CORNER --at vdd=1.5,1.95`,
-commit 043f553, samplers idle). The input-referred figure divides the change of f by the slope of f against
-VIN at 0.8 V, taken between 0.7625 and 0.8375 V in the same run at 1.5 V.
+The ring is fed by the PMOS mirror from one rail node, so its frequency follows the V-to-I's current rather
+than the battery. The vco bench at 0.8 V in, with VDD at 1.5 and 1.95 V and each process corner at its own
+temperature, gave the figures below (`signoff sim signoff/filca.toml vco --corner tt,ss_cold,ff_hot --at
+vdd=1.5,1.95`, commit 22642dd, samplers idle). The input-referred figure divides the change of f by the slope
+of f against VIN at 0.8 V, taken between 0.7625 and 0.8375 V in the same run at 1.5 V.
 
 .. list-table::
    :header-rows: 1
@@ -334,26 +334,26 @@ VIN at 0.8 V, taken between 0.7625 and 0.8375 V in the same run at 1.5 V.
      - Input-referred (mV/V)
      - Rejection (dB)
    * - tt, 27 C
-     - 34.18
-     - 35.12
-     - 6.2
-     - 95.4
-     - 22.1
-     - -33.1
+     - 35.79
+     - 36.77
+     - 6.1
+     - 99.7
+     - 21.8
+     - -33.2
    * - ss, -20 C
-     - 30.37
-     - 31.38
-     - 7.4
-     - 101.1
-     - 22.2
-     - -33.1
+     - 31.86
+     - 32.90
+     - 7.3
+     - 105.8
+     - 21.9
+     - -33.2
    * - ff, 85 C
-     - 35.34
-     - 36.20
-     - 5.4
-     - 86.4
-     - 22.1
-     - -33.1
+     - 37.02
+     - 37.90
+     - 5.3
+     - 90.3
+     - 21.7
+     - -33.3
 
 A 10 mV ripple on the battery within the signal band therefore appears as about 0.22 mV at the input.
 

@@ -38,14 +38,14 @@ stands in signoff/pending.
      - high
      - Degeneration, bleed and mirror ratio chosen from V-to-I and ring
        sweeps at the three corners against the corner budgets.
-     - Sweeps sizing/sweep_vtoi.py and sizing/sweep_ring.py at the three corners, and the vco bench at every corner (rows vco_min_input and vco_max_input). After the resizing of the revision the plan's own margins are met: 10.69 MHz at 0.5 V on ff_hot against 11 MHz and 60.05 MHz at 1.1 V on ss_cold against 52 MHz (vco bench, schematic, frequency-plan note section 4.4).
+     - Sweeps sizing/sweep_vtoi.py and sizing/sweep_ring.py at the three corners, and the vco bench at every corner and at both ends of supply and temperature (rows vco_min_input, vco_max_input and their crossing rows). The top end is ss at 85 C and 1.5 V, where a 13 um mirror diode gives 51.52 MHz. The plan's 52 and 11 MHz margins are missed (pending, note on the VCO range at heat).
    * - DR-3
      - V-to-I curvature cancelled at tt only, so HD2 and HD3 fail at
        ss_cold and SNDR comes out at 37 to 46 dB.
      - high
      - Linearity budget kept per corner and per block, ring compression from
        devices that track the input device.
-     - The vco bench prints hd2_dbc, hd3_dbc and a static-curve SNDR estimate at every corner. The first circuit missed the budget (HD2 -34.5 dBc at ss_cold, vco bench in the CI run of commit c23c167), and the revision reviewed in section 3 resized the V-to-I and the ring. HD2 now meets -50 dBc at every corner, and HD3 misses -56 dBc at ss_cold by 0.57 dB after three recorded attempts (frequency-plan note section 4.4, pending). The sndr row needs the model, which is not built yet (pending).
+     - The vco bench prints hd2_dbc, hd3_dbc and a static-curve SNDR estimate at every corner. The first circuit missed the budget (HD2 -34.5 dBc at ss_cold, vco bench in the CI run of commit c23c167), and the revision reviewed in section 3 resized the V-to-I and the ring. HD2 now meets -50 dBc at every corner, and HD3 misses -56 dBc at ss_cold, by 0.57 dB after three recorded attempts (frequency-plan note section 4.4) and by 1.30 dB since the mirror diode was narrowed for the range at heat (pending). The sndr row judges the model at every corner.
    * - DR-4
      - A 9.7 MHz sample clock cannot see a counter delay beyond half a period
        on a branch that fires four times in 256 counts.
@@ -285,9 +285,10 @@ whether the kickback can move the count on both CLK edges there is not known.
      - A steady ring between 126.5 and 129.5 MHz trips the watchdog, because codes near -24 LSB modulo 2048
        pass both tests, while the plan's budget for f at VIN = VDD is under 128 MHz.
      - low
-     - No change. f at VDD is 104.20 / 80.83 / 106.85 MHz (vco bench, clean-clone CI run of commit 0d18025),
-       19.6 MHz below the trip, and the datasheet states the 126.5 MHz limit.
-     - The vco bench's f_vdd_mhz at every corner in CI, and the decoder bench's overrange_127MHz case.
+     - No change. f at VDD reaches 120.19 MHz on ff with low passives at -20 C and 1.95 V (crossings note,
+       section 3.2), 6.3 MHz below the trip, and the datasheet states the 126.5 MHz limit.
+     - The vco bench's f_vdd_mhz at every corner and supply and temperature pair in CI, and the decoder
+       bench's overrange_127MHz case.
    * - R3-3
      - The restart is high for exactly one sample period, the same 1 us as the minimum RST_N pulse, and
        shorter RST_N pulses have not been run.
