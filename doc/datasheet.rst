@@ -135,7 +135,7 @@ The table below gives the converter's main figures over the three corners. The m
 extremes over tt, ss_cold and ff_hot, and the typical value is the one at tt. Each line names its source: the
 model (driven by block runs on the schematic at the same corner), the transistors with the schematic blocks,
 or the transistors with the drawn counter front extracted. Every figure in this table comes from the
-clean-clone CI run of commit a26a30c (`bash .ci/run`), except the supply sensitivity (section 7) and the
+clean-clone CI run of commit f008d0d (`bash .ci/run`), except the supply sensitivity (section 7) and the
 front's area (its layout's extraction). Section 5 gives every row with its margin.
 
 .. list-table::
@@ -148,75 +148,75 @@ front's area (its layout's extraction). Section 5 gives every row with its margi
      - Unit
      - Source
    * - SNDR in 10 kHz, -6 dBFS 2 kHz sine
-     - 49.27
-     - 57.71
-     - 57.71
+     - 48.41
+     - 56.77
+     - 56.77
      - dB
      - model
    * - HD2 of the output codes, same sine
-     - -64.48
-     - -64.48
-     - -50.29
+     - -60.80
+     - -60.80
+     - -49.30
      - dBc
      - model
    * - HD3 of the output codes, same sine
-     - -64.40
-     - -58.97
-     - -56.24
+     - -63.37
+     - -59.13
+     - -55.82
      - dBc
      - model
    * - Ring frequency at 0.5 V, CLK running
-     - 3.21
-     - 6.72
-     - 9.81
+     - 3.41
+     - 7.09
+     - 10.35
      - MHz
      - transistors, schematic (sndr bench's clocked run)
    * - Ring frequency at 1.1 V, CLK running
-     - 55.45
-     - 58.40
-     - 58.40
+     - 58.11
+     - 61.13
+     - 61.13
      - MHz
      - transistors, schematic (sndr bench's clocked run)
    * - Output code at 0.5 V (16 x f x 1 us)
-     - 51.3
-     - 107.6
-     - 157.0
+     - 54.5
+     - 113.5
+     - 165.6
      - LSB
      - from the line above
    * - Output code at 1.1 V
-     - 887.2
-     - 934.4
-     - 934.4
+     - 929.7
+     - 978.0
+     - 978.0
      - LSB
      - from the line above
    * - Largest code error on the eight-sample ramp
-     - 0.567
-     - 0.643
-     - 0.643
+     - 0.508
+     - 0.843
+     - 0.843
      - LSB
      - transistors, extracted front
    * - Supply current, 0.8 V in, 1.8 V, 27 C
      -
-     - 40.61
+     - 42.14
      -
      - uA
      - transistors, extracted front
    * - Input-referred noise from 61 Hz to 10 kHz (estimate from .noise)
-     - 14.52
-     - 15.35
-     - 16.30
+     - 14.53
+     - 15.34
+     - 16.27
      - uV rms
      - schematic V-to-I, .noise
    * - Ring jitter accumulated over 1 us (estimate from .noise)
-     - 21.1
+     - 20.4
      - 23.6
-     - 42.7
+     - 42.1
      - ps rms
      - schematic ring stage, .noise
    * - Counter delay tau, longest of the eight bits
-     - 1.59
-     - 2.18
-     - 3.60
+     - 1.53
+     - 2.10
+     - 3.49
      - ns
      - transistors, extracted front (sndr bench's counter run)
    * - Supply sensitivity at 0.8 V in, referred to the input
@@ -238,7 +238,7 @@ front's area (its layout's extraction). Section 5 gives every row with its margi
      - ns
      - routed decoder, sky130hd
 
-The ring runs 7.7 to 9.3% slower while the samplers evaluate during the CLK-high half than with the samplers
+The ring runs 7.1 to 9.7% slower while the samplers evaluate during the CLK-high half than with the samplers
 idle, because their input pairs load every ring node. The vco bench, which judges the frequency rows, holds the
 samplers idle, so its figures (section 5) are that much higher than the ring's frequency in operation given
 above (note on the sampler clock load). Noise and jitter are estimates, because ngspice's devices are silent in
@@ -263,9 +263,10 @@ stretch row gates nothing.
 -------------
 
 An input above 1.1 V raises the ring's current until the ceiling, set from IREF, limits it. The vco bench gave
-f at VIN = VDD of 104.20, 80.83 and 106.85 MHz at tt, ss_cold and ff_hot with the samplers idle
-(clean-clone CI run of commit a26a30c), so DOUT rises monotonically with the input up to about 16 x f = 1710 LSB at VDD and never
-reaches the 2048 at which the difference wraps. A whole-circuit ramp from 1.0 to 1.4 V at ff_hot has not been
+f at VIN = VDD of 106.58, 83.62 and 108.62 MHz at tt, ss_cold and ff_hot with the samplers idle, and at most
+120.19 MHz over the supply and temperature pairs of the crossing rows (ff with low passives, -20 C, 1.95 V),
+in the clean-clone CI run of commit f008d0d. DOUT therefore rises monotonically with the input up to about
+16 x f = 1923 LSB at VDD and never reaches the 2048 at which the difference wraps. A whole-circuit ramp from 1.0 to 1.4 V at ff_hot has not been
 run, and stands in signoff/pending as overrange_ramp. Note that the decoder's watchdog reads two codes in a row
 above 2024 LSB (a ring above 126.5 MHz) as a stall, which the ceiling keeps out of reach.
 
@@ -389,17 +390,20 @@ The items below are open, each with its figure in signoff/pending.
      - State
    * - watchdog_under_range
      - restarts below about 0.3 V in (section 6.2), design review case R3-1
+   * - vco_range_margin
+     - the plan's margins of 52 MHz at 1.1 V and 11 MHz at 0.5 V missed at ss, 85 C, 1.5 V (51.52 MHz) and
+       ff_hot (11.26 MHz), the specification's 50 and 12 MHz met (note on the VCO range at heat)
    * - sndr_56 (stretch)
-     - missed at ss_cold (49.27 dB) and ff_hot (55.33 dB), met at tt (57.71 dB)
+     - missed at ss_cold (48.41 dB) and ff_hot (54.99 dB), met at tt (56.77 dB)
    * - counter_rate_200 (stretch)
-     - 79 and 73 decode errors at -20 and 85 C, ss_cold (`signoff sim` of commit 7abc95c)
+     - 73 decode errors at -20 C and at 85 C, ss_cold
    * - vco_linearity
-     - HD3 -55.33 dBc at ss_cold on the idle curve of the vco bench against the plan's -56 dBc
+     - HD3 -54.70 dBc at ss_cold on the idle curve of the vco bench against the plan's -56 dBc
    * - crossings
-     - HD2 -45.30 dBc at ss_cold with low passives against the plan's -50 dBc (crossings note)
+     - HD2 -44.89 dBc at ss_cold with low passives against the plan's -50 dBc (crossings note)
    * - shifter_stall_oscillation
      - DR-14, the shifter's free oscillation at P = N with VR held, not fixed
    * - overrange_ramp, reset_pulse_width
      - not run
    * - ci_cpu_minutes
-     - the clean-clone CI run of commit a26a30c took 57.9 minutes and 256.7 CPU-minutes against the aims of 30 and 180
+     - the clean-clone CI run of commit f008d0d took 76.0 minutes and 397.1 CPU-minutes against the aims of 30 and 180

@@ -45,43 +45,47 @@ exactly one wavefront. A shorter pulse can leave the clear half done (see the re
 
 ## 3. Results
 
-The figures below come from the clean-clone CI run of commit a26a30c (`bash .ci/run`, 8 cores), except where
+The figures below come from the clean-clone CI run of commit f008d0d (`bash .ci/run`, 8 cores), except where
 a note says otherwise. The datasheet (doc/datasheet.rst) gives every row with its margin and source. The counter front (steering network, G0, G1, G6 and G7) is drawn, and every bench that
 holds it simulated its extracted netlist, marked (x). Every other block is simulated from its schematic.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | coarse_errors (eight-sample ramp) (x) | 0 | 0 | 0 | 0 | met |
-| conversion_error (ramp, worst code) (x) | at most 2 LSB | 0.643 LSB | 0.567 LSB | 0.634 LSB | met |
-| supply_current (0.8 V) (x) | at most 100 uA | 40.61 uA | | | met |
-| vco_min_input (0.5 V) | 2 to 12 MHz | 7.41 MHz | 3.56 MHz | 10.69 MHz | met |
-| vco_max_input (1.1 V) | 50 to 120 MHz | 63.28 MHz | 60.05 MHz | 62.27 MHz | met |
-| f at VIN = VDD (unjudged) | under 128 MHz | 104.20 MHz | 80.83 MHz | 106.85 MHz | met |
-| HD2 / HD3, 0.65 to 0.95 V (unjudged) | -50 / -56 dBc (plan) | -67.37 / -59.86 dBc | -61.40 / -55.33 dBc | -62.76 / -64.23 dBc | HD3 unmet at ss_cold |
-| SNDR from the static V-to-f curve (estimate, unjudged) | 46 dB (row, model) | 59.15 dB | 54.37 dB | 60.41 dB | estimate |
-| counter_rate (120 MHz, 1.5 V, -20 and 85 C, 8 samples) (x) | 0 decode errors | | 0 in all 16 runs, tau 2.80 to 3.06 ns | | met |
+| conversion_error (ramp, worst code) (x) | at most 2 LSB | 0.843 LSB | 0.508 LSB | 0.662 LSB | met |
+| supply_current (0.8 V) (x) | at most 100 uA | 42.14 uA | | | met |
+| vco_min_input (0.5 V) | 2 to 12 MHz | 7.82 MHz | 3.77 MHz | 11.26 MHz | met |
+| vco_max_input (1.1 V) | 50 to 120 MHz | 66.21 MHz | 62.88 MHz | 65.15 MHz | met |
+| vco_min_input_crossings (0.5 V, VDD 1.5 and 1.95 V, -20 and 85 C, worst) | 2 to 12 MHz | 9.65 MHz | 3.77 MHz | 11.26 MHz | met |
+| vco_max_input_crossings (1.1 V, VDD 1.5 and 1.95 V, -20 and 85 C, worst) | 50 to 120 MHz | 57.80 MHz | 51.52 MHz | 63.91 MHz | met |
+| f at VIN = VDD (unjudged) | under 128 MHz | 106.58 MHz | 83.62 MHz | 108.62 MHz | met |
+| HD2 / HD3, 0.65 to 0.95 V (unjudged) | -50 / -56 dBc (plan) | -72.67 / -59.29 dBc | -59.83 / -54.70 dBc | -61.22 / -63.92 dBc | HD3 unmet at ss_cold |
+| SNDR from the static V-to-f curve (estimate, unjudged) | 46 dB (row, model) | 59.10 dB | 53.54 dB | 59.35 dB | estimate |
+| counter_rate (120 MHz, 1.5 V, -20 and 85 C, 8 samples) (x) | 0 decode errors | | 0 in all 16 runs, tau 2.79 to 3.01 ns | | met |
 | phi_lowest_input (0.45 V in, 8 samples, own row) (x) | 0 edges | 0 | 0 | 0 | met |
-| startup (worst of eight seeded states at each input, each followed by a 1 us RST_N pulse) (x) | at most 8 periods | 0.665 | 0.690 | 0.091 | met |
-| power_up (P = N and VDD ramp, own row) (x) | at most 8 periods | 0.666 | 0.688 | 0.088 | met |
-| wave_decay (three and five waves, own row) (x) | at most 8 periods | 0.985 | 1.039 | 0.927 | met |
+| startup (worst of eight seeded states at each input, each followed by a 1 us RST_N pulse) (x) | at most 8 periods | 0.671 | 0.689 | 0.093 | met |
+| power_up (P = N and VDD ramp, own row) (x) | at most 8 periods | 0.127 | 0.153 | 0.093 | met |
+| wave_decay (three and five waves, own row) (x) | at most 8 periods | 0.979 | 1.038 | 0.929 | met |
 | counter_sequence (counter alone, own row) (x) | 0 | 0 | 0 | 0 | met |
 | longest counter delay (unjudged) (x) | | 0.875 ns | 1.606 ns | 0.695 ns | |
 | sampler_decisions (own row) | 0 | 0 | 0 | 0 | met |
 | sampler_held_in_ramp (own row) (x) | 0 edges | 0 | 0 | 0 | met |
 | counter_front_sequence (front alone, own row, signoff/counter_front.toml) (x) | 0 | 0 | 0 | 0 | met |
-| sndr (model, -6 dBFS 2 kHz sine, 10 kHz) | at least 46 dB | 57.71 dB | 49.27 dB | 55.33 dB | met |
-| sndr_56 (stretch) | at least 56 dB | 57.71 dB | 49.27 dB | 55.33 dB | missed at ss_cold and ff_hot |
-| model_agreement (ramp, rms) (x) | at most 3 LSB | 2.000 LSB | | | met |
+| sndr (model, -6 dBFS 2 kHz sine, 10 kHz) | at least 46 dB | 56.77 dB | 48.41 dB | 54.99 dB | met |
+| sndr_56 (stretch) | at least 56 dB | 56.77 dB | 48.41 dB | 54.99 dB | missed at ss_cold and ff_hot |
+| model_agreement (ramp, rms) (x) | at most 3 LSB | 2.151 LSB | | | met |
 | watchdog_restart (held P = N stall, own row) (x) | at most 8 sample periods | 7.60 | 7.60 | 7.60 | met |
 | decoder_bench / decoder_reset | 0 failures / 0 unknown bits | 0 / 0 | | | met |
 | decoder_setup_slack / decoder_hold_slack / decoder_route | at least 0 ns / 0 ns / at most 0 | 393.06 ns / 0.0975 ns / 0 | | | met |
 
-counter_rate's window is 3.22 to 3.41 ns, and the shifter took 1.60 to 1.94 ns of it. The drawn front's
+counter_rate's window is 3.22 to 3.41 ns, and the shifter took 1.57 to 1.90 ns of it. The drawn front's
 devices are twice the size that the logic tables ask for, because of its wiring, as the note on counter_rate
 with the drawn front records. The level shifter's boosts are armed by a set-reset latch (the note on the extra
 PHI edges at ff_hot). HD2 over eight mismatch samples at ss_cold runs from -76.72 to -47.85 dBc, and two
-samples miss the plan's -50 dBc (frequency-plan note, section 4.4, on the circuit before the latch and the
-doubled front). The crossings note gives the four crossings of process, supply, temperature and passives.
+samples miss the plan's -50 dBc (frequency-plan note, section 4.4, on the circuit before the latch, the
+doubled front and the 13 um mirror diode). The crossing rows take each corner's process and passives to both
+ends of the supply and temperature ranges, and the top of the range is then ss at 85 C and 1.5 V (note on the
+VCO range at heat). The crossings note gives them all, and the crossings of passives outside CI.
 
 The drawn front's own configuration gives the figures below, from `signoff run signoff/counter_front.toml` in
 the same CI run (DRC, LVS and extraction passed, and both planted faults were caught).

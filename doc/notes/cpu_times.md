@@ -11,6 +11,7 @@ idle 8-core machine, under `/usr/bin/time -v bash .ci/run`. The figures are give
 | commit 0d18025, doubled front and boost latch | 27.0 min | 11258 + 93 s = 189.2 CPU-minutes | exit 0, counter_front PASS, filca OPEN with counter_rate and phi_lowest_input met |
 | commit afb61c8, comments only changed since | 28.1 min | 11558 + 95 s = 194.2 CPU-minutes | exit 0, same verdicts and figures |
 | commit a26a30c, model, sndr, agreement, decoder benches and flow, watchdog case, two more faults | 57.9 min | 15287 + 113 s = 256.7 CPU-minutes | exit 0, counter_front PASS, filca PASS |
+| commit f008d0d, vco crossing rows at twelve supply and temperature pairs, 13 um mirror diode | 76.0 min | 23688 + 141 s = 397.1 CPU-minutes | exit 0, counter_front PASS, filca PASS |
 
 The wall time meets the plan's aim of 30 minutes on 8 cores. The summed CPU time of the same benches moved
 by 39 CPU-minutes between runs, and four of the five runs miss the plan's 180 CPU-minutes, which a two-core machine would need to finish inside CI's 120 minutes, and stands in
@@ -46,3 +47,8 @@ command, about 27 minutes, and began only once the ramp benches had freed their 
 13 to 14 minutes per corner, the start-up bench gained the watchdog restart case (a whole-circuit run of 8.7 us
 per corner), and the two new faults rerun the vco bench at three corners and the decoder bench. The wall time
 and the CPU time both miss the plan's aims, and no cut has been made yet.
+
+In the run of commit f008d0d the vco bench ran fifteen times in place of three, because the crossing rows run
+it at four supply and temperature pairs of each corner. Its run folders add up to 93.5 minutes against 17.3,
+and no cut has been made. The rest of the rise of 140 CPU-minutes over the run of commit a26a30c was not split by
+bench.

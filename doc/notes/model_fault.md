@@ -13,7 +13,8 @@ At 0.5 V on ff_hot the input device is near cut-off, so the degeneration carries
 the bleed, mirrored from IREF, is a small part of the 10.7 MHz. Neither slip moves the lowest input enough.
 
 ## Fix
-The fault draws the mirror diode 7 um wide instead of 14 um (tests/faults/vtoi_narrow_diode.patch), which
-doubles the mirror's gain at every input. The same bench on a copy gave f at 0.5 V of 17.18 MHz (the row's
-limit is 12 MHz) and f at 1.1 V of 94.60 MHz, so the row vco_min_input catches it at ff_hot. It moves the
+The fault draws the mirror diode at half its width (tests/faults/vtoi_narrow_diode.patch, now 6.5 um instead
+of 13 um), which doubles the mirror's gain at every input. The same bench on a copy, with the 14 um diode of
+that commit drawn 7 um wide, gave f at 0.5 V of 17.18 MHz (the row's limit is 12 MHz) and f at 1.1 V of
+94.60 MHz, so the row vco_min_input catches it at ff_hot. It moves the
 V-to-f table that the sndr bench hands the model by +61% at 0.5 V and +52% at 1.1 V on ff_hot.

@@ -53,7 +53,9 @@ The mirror diode is 13 um wide in place of 14 um (attempt 3). It raises the gain
 of the shifter's starve and boost devices alike, by 7 to 9%, so the ring and its shifter keep their ratio.
 The same runs gave phi_lowest_input met in all 24 runs (`signoff sim signoff/filca.toml phi`, three corners,
 eight samples), and f at 1.1 V of 51.52 MHz at ss, 85 C and 1.5 V, with f at 0.5 V of 11.26 MHz on ff_hot.
-HD3 at ss_cold and HD2 at ss_cold_rc_low worsen by 0.63 and 0.41 dB.
+HD3 at ss_cold and HD2 at ss_cold_rc_low worsen by 0.63 and 0.41 dB. In the clean-clone CI run of commit
+f008d0d every row held, both crossing rows among them, and the model's SNDR at ss_cold read 48.41 dB against
+49.27 dB before.
 
 ## Left open
 The plan's budgets of at least 52 MHz at 1.1 V and at most 11 MHz at 0.5 V are missed at the range's two

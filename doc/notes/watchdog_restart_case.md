@@ -51,7 +51,8 @@ three corners. It restarted the ring, but with little margin on either side: the
 The decoder instead judges two codes in a row. Each must lie within 40 LSB of zero, either way, and their signed
 sum within 48 LSB of zero. The kickback stall moves the count by about two PHI edges per sample, so its pairs sum
 to about 32 LSB, while a ring at the 2 MHz floor gives at least 64 LSB over two samples. A ring above 126.5 MHz
-would read as stalled, against 106.85 MHz at VDD on ff_hot (vco bench). The decoder bench has a case with PHI
+would read as stalled, against at most 120.19 MHz at VDD (vco bench, ff with low passives at -20 C and 1.95 V,
+crossings note section 3.2). The decoder bench has a case with PHI
 toggling twice per sample in a stall (phi_stall_kickback), which restarts.
 
 `FILCA_STARTUP_CASES=restart signoff sim signoff/filca.toml startup --corner CORNER` on commit 1c29ae2 (the
