@@ -51,9 +51,7 @@ WELL_CAP_W, WELL_CAP_L = 5.9, 5.9
 # ----------------------------------------------------------------------------
 REFERENCE_W, REFERENCE_L = 8.0, 2.0
 # The input device's current at 1.1 V falls by 17% from -20 to 85 C at ss,
-# so the range's top end is ss at 85 C and 1.5 V. The diode's width sets the
-# gain there. It also sets the level shifter's starve currents, so ring and
-# shifter keep their ratio, which more copies would raise.
+# so the diode is narrowed to hold f at 1.1 V above 50 MHz at 85 C and 1.5 V.
 DIODE_W, DIODE_L = 13.0, 2.0
 COPY_W, COPY_L = 0.6, 2.0       # narrow: lower threshold, gain falls as VSG rises
 COPIES = 48

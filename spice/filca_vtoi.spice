@@ -21,10 +21,9 @@ xrdeg     src    vss    vss    sky130_fd_pr__res_high_po    w=0.35  l=11   ; abo
 * Forty-eight narrow, long copies over a wide, long diode. The kit gives
 * narrow pfet_01v8_lvt a lower threshold, most at low VSG and cold, so the
 * gain falls across the window and offsets the input device's cubic.
-* The diode's width sets the gain, which must keep f at 1.1 V above 50 MHz
-* on ss at 85 C and 1.5 V. It is narrowed rather than copies added, because
-* it scales the level shifter's starve devices with the ring, and a ring fed
-* harder than its shifter let PHI run freely in a held P = N stall at ss.
+* Set the gain by the diode, not by the number of copies. The diode scales
+* the level shifter's starve devices with the ring, and a ring fed harder
+* than its shifter lets PHI run freely in a held P = N stall at ss.
 xpdiode   pbias  pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=13    l=2    ad=3.77   as=3.77   pd=26.58  ps=26.58  ; wide and long, so its threshold sits above the copies'
 xpout0    vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
 xpout1    vr     pbias  top    top    sky130_fd_pr__pfet_01v8_lvt  w=0.6   l=2    ad=0.174  as=0.174  pd=1.78   ps=1.78
