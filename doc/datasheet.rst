@@ -266,9 +266,8 @@ An input above 1.1 V raises the ring's current until the ceiling, set from IREF,
 f at VIN = VDD of 106.58, 83.62 and 108.62 MHz at tt, ss_cold and ff_hot (schematic, samplers idle), and at
 most 120.19 MHz over the supply and temperature pairs of the crossing rows (ff with low passives, -20 C,
 1.95 V), in the clean-clone CI run of commit f008d0d. DOUT therefore rises monotonically with the input up to
-about
-16 x f = 1923 LSB at VDD and never reaches the 2048 at which the difference wraps. A whole-circuit ramp from
-1.0 to 1.4 V at ff_hot has not been run, and stands in signoff/pending as overrange_ramp. Note that the
+about 16 x f = 1923 LSB at VDD and never reaches the 2048 at which the difference wraps. A whole-circuit ramp
+from 1.0 to 1.4 V at ff_hot has not been run, and stands in signoff/pending as overrange_ramp. Note that the
 decoder's watchdog reads two codes in a row above 2024 LSB (a ring above 126.5 MHz) as a stall, which the
 ceiling keeps out of reach.
 
